@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Whole drum-gauge modulator on transistors"""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CYCLES = measure.START_CYCLES + measure.WINDOW
+PERIOD = 1e-6
+FIRST_RISE = 0.5e-6
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+DECK = """drum-gauge whole modulator, {vin_mv} mV at {vcm} V common mode
+.include {header}
+.include {netlist}
+.include {root}/circuit/wires.sp
+.include {root}/circuit/drum_gauge.sp
+
+* supplies
+VDD vdd 0 {vdd}
+VBAT vbat 0 {vbat}
+
+* shunt terminals through 10 ohm, 100 nF across the pins
+VSHP shunt_p 0 {vshp}
+VSHN shunt_n 0 {vshn}
+RSHP shunt_p vshp 10
+RSHN shunt_n vshn 10
+CSHUNT vshp vshn 100n
+
+* 1 MHz clock through 50 ohm, 2 ns edges
+VCLK clock 0 PULSE(0 {vdd} {first_rise} 2n 2n 498n 1u)
+RCLK clock clk 50
+
+* reference through 50 ohm
+VREFP reference_p 0 1.15
+VREFN reference_n 0 0.65
+RREFP reference_p vrefp 50
+RREFN reference_n vrefn 50
+
+* trim word
+{trim}
+
+* bitstream pin load
+CBS bs 0 50f
+
+XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs drum_gauge
+
+.save v(bs) v(clk) i(VDD) i(VBAT) {probes}
+.tran 10n {stop} 0 50n
+
+.control
+set num_threads=1
+run
+meas tran vdd_current avg i(VDD) from={window_start} to={window_stop}
+meas tran vbat_current avg i(VBAT) from={window_start} to={window_stop}
+echo "vdd_current_a = $&vdd_current"
+echo "vbat_current_a = $&vbat_current"
+wrdata {waves} v(bs) {probes}
+.endc
+.end
+"""
+
+PROBES = "v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.ready)"
+
+
+def trim_lines(code, vdd):
+    lines = []
+    for bit in range(6):
+        level = "vdd" if code >> bit & 1 else "0"
+        lines.append(f"RTRIM{bit} trim{bit} {level} 1k")
+    return "\n".join(lines)
+
+
+def environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VBAT"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"modulator: {', '.join(missing)} not set; run through signoff")
+    return {name: os.environ[name] for name in needed}
+
+
+def read_waves(path):
+    times, bits, columns = [], [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise measure.MeasureError(f"{path}:{number}: unreadable line {line.strip()!r}")
+            times.append(values[0])
+            bits.append(values[1])
+            columns.append(values[1::2])
+    if not times:
+        raise measure.MeasureError(f"{path} holds no samples")
+    return times, bits, columns
+
+
+def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
+    """Run one whole-modulator transient and return its bits and supply figures."""
+    env = env or environment()
+    folder = os.path.join(env["SIGNOFF_DIR"], tag)
+    os.makedirs(folder, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    vbat = float(env["SIGNOFF_VBAT"])
+    deck = DECK.format(
+        vin_mv=vin_mv, vcm=vcm, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+        root=ROOT, vdd=vdd, vbat=vbat, vshp=vcm + vin_mv * 5e-4, vshn=vcm - vin_mv * 5e-4,
+        first_rise=FIRST_RISE, trim=trim_lines(trim_code, vdd), probes=PROBES,
+        stop=FIRST_RISE + CYCLES * PERIOD + 0.1e-6,
+        window_start=FIRST_RISE + measure.START_CYCLES * PERIOD,
+        window_stop=FIRST_RISE + CYCLES * PERIOD, waves="waves.txt")
+    with open(os.path.join(folder, "modulator.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    print(f"modulator {tag}: {vin_mv} mV at {vcm:.3f} V, trim {trim_code}, {CYCLES} cycles", flush=True)
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    text = open(os.path.join(folder, "ngspice.log")).read()
+    if status != 0 or "vdd_current_a = " not in text:
+        raise SystemExit(f"modulator {tag}: ngspice failed (status {status}), see {folder}/ngspice.log")
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith(("vdd_current_a = ", "vbat_current_a = ")):
+            name, value = line.split(" = ")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise SystemExit(f"modulator {tag}: measure {name} failed, see {folder}/ngspice.log")
+    times, levels, _ = read_waves(os.path.join(folder, "waves.txt"))
+    # BS moves just after CLK rises, so sample it where CLK falls.
+    bits = measure.sample_bits(times, levels, FIRST_RISE + PERIOD / 2, PERIOD, CYCLES, vdd / 2)
+    figures["power_mw"] = -(vdd * figures["vdd_current_a"] + vbat * figures["vbat_current_a"]) * 1e3
+    figures["mean"] = measure.sinc2_mean(bits)
+    figures["bits"] = bits
+    return figures
+
+
+def main():
+    env = environment()
+    vbat = float(env["SIGNOFF_VBAT"])
+    vin_mv = float(os.environ.get("DRUM_GAUGE_VIN_MV", "25"))
+    result = simulate("plus25", vin_mv, vbat - 0.1, env=env)
+    print("bits: " + "".join(str(bit) for bit in result["bits"]))
+    print(f"mean = {result['mean']:.5f}")
+    print(f"reading_mv = {measure.reading_mv(result['mean']):.4f}")
+    print(f"error_pct_fs = {abs(measure.error_pct_fs(result['mean'], vin_mv)):.4f}")
+    print(f"power_mw = {result['power_mw']:.4f}")
+
+
+if __name__ == "__main__":
+    main()

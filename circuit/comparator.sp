@@ -1,0 +1,58 @@
+* StrongARM comparator with SR latch
+.subckt comparator INP INN STROBE D DB BS VDD VSS
+
+* tail, on while STROBE is high, sized with the input pair
+XTAIL TAIL STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, lvt for 0.17 V of drive at 0.9 V input and ss_cold
+* small W keeps the kickback onto the second integrator low, 1 mV still resolves in 2 ns
+XINP FP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINN FN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* regenerative pair, SP falls when INP wins
+* three times the input width, so regeneration outruns the common discharge of SP and SN
+XNSP SP SN FP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNSN SN SP FN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPSP SP SN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPSN SN SP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* latch node capacitors, about 50 fF each
+* They slow regeneration to the nanosecond scale. Without them ngspice's default step
+* control resolved the decision wrongly and flipped D at reset in the whole modulator.
+XCSP SP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN SN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* reset to VDD while STROBE is low, minimum devices
+XRSP SP STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRSN SN STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRFP FP STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRFN FN STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output inverters, equal loads on SP and SN whatever the latch holds
+* strong pull-downs set a low threshold, so the common dip of SP and SN at the start of a decision moves neither
+XISPP SPB SP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XISPN SPB SP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XISNP SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XISNN SNB SN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NOR latch, D high when INP > INN, 2:1 devices for the DAC mux gates in clock_gen
+XLDP1 LD SNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDP2 D DB LD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDN1 D SNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLDN2 D DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLBP1 LB SPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBP2 DB D LB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBN1 DB SPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLBN2 DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pin buffer for 50 fF, with a matching first stage on DB
+XB1P BSB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XB1N BSB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XB2P BS BSB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XB2N BS BSB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDMP DMY DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDMN DMY DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends comparator

@@ -1,0 +1,127 @@
+"""Tests of the loop-gain phase margins"""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import loop_post  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "bench", "loop_post.py")
+FREQUENCY = np.logspace(2, 10, 321)
+
+
+def two_pole(gain, f1, f2):
+    """Loop gain A0 / ((1 + s/p1)(1 + s/p2)) on the sweep."""
+    s = 2j * np.pi * FREQUENCY
+    return gain / ((1 + s / (2 * np.pi * f1)) * (1 + s / (2 * np.pi * f2)))
+
+
+def hand_margin(gain, f1, f2):
+    """Unity-gain frequency from the quadratic in f^2, then the margin."""
+    a = 1 / (f1 * f1 * f2 * f2)
+    b = 1 / (f1 * f1) + 1 / (f2 * f2)
+    c = 1 - gain * gain
+    y = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    fu = math.sqrt(y)
+    return 180 - math.degrees(math.atan(fu / f1)) - math.degrees(math.atan(fu / f2)), fu
+
+
+def write_loop(path, dm, cm):
+    columns = [FREQUENCY, 20 * np.log10(abs(dm)), np.degrees(np.angle(dm)),
+               20 * np.log10(abs(cm)), np.degrees(np.angle(cm))]
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<17}" for name in loop_post.COLUMNS) + "\n")
+        for row in zip(*columns):
+            handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
+
+
+def test_two_pole_known_answer(tmp_path):
+    print("two-pole loop, margin against a hand calculation")
+    write_loop(tmp_path / "loop_p1.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    figures = loop_post.summarize(str(tmp_path))
+    pm, fu = hand_margin(1000, 1e3, 2e6)
+    cm_pm, cm_fu = hand_margin(300, 10e3, 1e6)
+    assert pm == pytest.approx(65.6, abs=0.1)
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.3)
+    assert figures["dm_ugf_p1_mhz"] == pytest.approx(fu / 1e6, rel=0.01)
+    assert figures["dm_dc_p1_db"] == pytest.approx(60 - 10 * math.log10(1 + (100 / 1e3) ** 2), abs=0.01)
+    assert figures["cm_pm_deg"] == pytest.approx(cm_pm, abs=0.3)
+    assert figures["cm_ugf_p2_mhz"] == pytest.approx(cm_fu / 1e6, rel=0.01)
+
+
+def test_factor_two_in_gain_moves_margin(tmp_path):
+    print("doubling the loop gain must lower the margin well past the tolerance")
+    write_loop(tmp_path / "loop_p1.dat", two_pole(2000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    write_loop(tmp_path / "loop_p2.dat", two_pole(2000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    figures = loop_post.summarize(str(tmp_path))
+    pm, _ = hand_margin(1000, 1e3, 2e6)
+    assert figures["pm_deg"] < pm - 5
+
+
+@pytest.mark.parametrize("order", ["p1_worse", "p2_worse"])
+def test_smaller_margin_of_two_networks(tmp_path, order):
+    print(f"worst network picked, {order}")
+    good = two_pole(1000, 1e3, 10e6)
+    poor = two_pole(1000, 1e3, 1e6)
+    cm_good = two_pole(300, 10e3, 10e6)
+    cm_poor = two_pole(300, 10e3, 0.8e6)
+    if order == "p1_worse":
+        write_loop(tmp_path / "loop_p1.dat", poor, cm_good)
+        write_loop(tmp_path / "loop_p2.dat", good, cm_poor)
+    else:
+        write_loop(tmp_path / "loop_p1.dat", good, cm_poor)
+        write_loop(tmp_path / "loop_p2.dat", poor, cm_good)
+    figures = loop_post.summarize(str(tmp_path))
+    assert figures["pm_deg"] == pytest.approx(hand_margin(1000, 1e3, 1e6)[0], abs=0.3)
+    assert figures["cm_pm_deg"] == pytest.approx(hand_margin(300, 10e3, 0.8e6)[0], abs=0.3)
+
+
+def test_positive_feedback_is_refused(tmp_path):
+    print("a loop whose sign is flipped must fail")
+    write_loop(tmp_path / "loop_p1.dat", -two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    with pytest.raises(loop_post.LoopDataError, match="not negative feedback"):
+        loop_post.summarize(str(tmp_path))
+
+
+def test_missing_file_fails(tmp_path):
+    print("a missing network file must fail")
+    write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    with pytest.raises(loop_post.LoopDataError, match="missing"):
+        loop_post.summarize(str(tmp_path))
+
+
+def test_garbled_file_fails(tmp_path):
+    print("a garbled file must fail")
+    write_loop(tmp_path / "loop_p1.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    text = (tmp_path / "loop_p2.dat").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "loop_p2.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(loop_post.LoopDataError, match="unreadable"):
+        loop_post.summarize(str(tmp_path))
+    (tmp_path / "loop_p2.dat").write_text("frequency gain\n1 2\n")
+    with pytest.raises(loop_post.LoopDataError, match="expected columns"):
+        loop_post.summarize(str(tmp_path))
+
+
+def test_command_line(tmp_path):
+    print("the script prints the figures, and fails clearly on an empty folder")
+    write_loop(tmp_path / "loop_p1.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "pm_deg = " in done.stdout and "cm_pm_deg = " in done.stdout
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    env["SIGNOFF_DIR"] = str(empty)
+    done = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "missing" in done.stderr

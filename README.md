@@ -1,0 +1,3 @@
+# drum-gauge
+
+SKY130 delta-sigma shunt monitor (in progress).
