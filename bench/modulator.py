@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -126,9 +127,16 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     print(f"modulator {tag}: {vin_mv} mV at {vcm:.3f} V, trim {trim_code}, {CYCLES} cycles", flush=True)
+    started = time.monotonic()
     with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+        child = subprocess.Popen(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        status = os.waitstatus_to_exitcode(status)
+    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    wall_minutes = (time.monotonic() - started) / 60
+    print(f"modulator {tag}: ngspice took {cpu_minutes:.2f} CPU minutes, {wall_minutes:.2f} minutes of wall time",
+          flush=True)
     text = open(os.path.join(folder, "ngspice.log")).read()
     if status != 0 or "vdd_current_a = " not in text:
         raise SystemExit(f"modulator {tag}: ngspice failed (status {status}), see {folder}/ngspice.log")
@@ -146,6 +154,7 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
     figures["power_mw"] = -(vdd * figures["vdd_current_a"] + vbat * figures["vbat_current_a"]) * 1e3
     figures["mean"] = measure.sinc2_mean(bits)
     figures["bits"] = bits
+    figures["cpu_minutes"] = cpu_minutes
     return figures
 
 
@@ -159,6 +168,7 @@ def main():
     print(f"reading_mv = {measure.reading_mv(result['mean']):.4f}")
     print(f"error_pct_fs = {abs(measure.error_pct_fs(result['mean'], vin_mv)):.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
+    print(f"cpu_minutes = {result['cpu_minutes']:.2f}")
 
 
 if __name__ == "__main__":

@@ -53,7 +53,7 @@ Xsampler vshp vshn hah hahb hbh hbhb p1e p2e trim0 trim1 trim2 trim3 trim4 trim5
 Xchop_in inp1 inn1 sump sumn ch chb vdd 0 chop_in
 Xota1 inp1 inn1 o1p o1n vcmo ib1 p1h p2h rdyh rdyhb vdd 0 ota1
 Xchop_out o1n o1p out1p out1n chdh chdhb vdd 0 chop_out
-Xintegrator1 sump sumn out1p out1n vrefp vrefn dph dnh p1e p2e vcmi vdd vbat 0 integrator1
+Xintegrator1 sump sumn out1p out1n vrefp vrefn dph dnh p1e p2e vcmi rdyhb vdd vbat 0 integrator1
 Xwclock p1 p2 p1e p2e ch chb chd ha hb strobe dacp dacn 0 wires_clock_gen
 Xwls hah hahb hbh hbhb chdh chdhb p1h p2h dph dnh rdyh rdyhb 0 wires_level_shifter
 Xwsampler vshp vshn inp1 inn1 vcmi 0 wires_sampler
@@ -75,7 +75,7 @@ foreach select 0 1 2 3
   reset
   tran 10n 69.6u 0 50n
   let out1d = v(out1p) - v(out1n)
-  wrdata offset_out1_$select.txt out1d
+  wrdata offset_out1_$select out1d
   echo "offset run $select done"
   destroy all
 end

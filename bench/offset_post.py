@@ -96,7 +96,7 @@ def main():
         raise SystemExit("offset_post: SIGNOFF_DIR not set")
     runs = []
     for number in range(len(COMMON_MODES)):
-        times, values = read_record(os.path.join(folder, f"offset_out1_{number}.txt"))
+        times, values = read_record(os.path.join(folder, f"offset_out1_{number}"))
         runs.append(sample_cycles(times, values, CYCLES))
     results, valid = analyse(runs)
     print(f"OUT1 excursion {results['excursion_mv']:.3f} mV")

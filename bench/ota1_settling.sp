@@ -89,8 +89,8 @@ Xsampler vshp vshn hah hahb hbh hbhb p1e p2e trim0 trim1 trim2 trim3 trim4 trim5
 Xchop_in inp1 inn1 sump sumn ch chb vdd 0 chop_in
 Xota1 inp1 inn1 o1p o1n vcmo ib1 p1h p2h rdyh rdyhb vdd 0 ota1
 Xchop_out o1n o1p out1p out1n chdh chdhb vdd 0 chop_out
-Xintegrator1 sump sumn out1p out1n vrefp vrefn dph dnh p1e p2e vcmi vdd vbat 0 integrator1
-Xintegrator2 out1p out1n inp2 inn2 out2p out2n vrefp vrefn dph dnh p1h p2h p1e p2e vcmi vdd vbat 0 integrator2
+Xintegrator1 sump sumn out1p out1n vrefp vrefn dph dnh p1e p2e vcmi rdyhb vdd vbat 0 integrator1
+Xintegrator2 out1p out1n inp2 inn2 out2p out2n vrefp vrefn dph dnh p1h p2h p1e p2e vcmi rdyhb vdd vbat 0 integrator2
 Xota2 inp2 inn2 out2n out2p vcmo ib2 p1h p2h rdyh rdyhb vdd 0 ota2
 Xwclock p1 p2 p1e p2e ch chb chd ha hb strobe dacp dacn 0 wires_clock_gen
 Xwls hah hahb hbh hbhb chdh chdhb p1h p2h dph dnh rdyh rdyhb 0 wires_level_shifter
@@ -101,6 +101,9 @@ Xwint2 inp2 inn2 out2p out2n 0 wires_integrator2
 .include circuit/wires.sp
 
 .save v(out1p) v(out1n) v(p2e) v(clk)
+* Trapezoidal integration rings from point to point at the 20 ns step through the long
+* phase 2, by about 0.5 mV on OUT1. Gear integration damps it.
+.options method=gear
 .tran 1n 38u 0 20n
 
 .control

@@ -1,4 +1,4 @@
-start-up of bias, ota1 and ota2 on a 1 us supply ramp
+drum-gauge start-up on a 1 us supply ramp
 .csparam vdd_final = {vdd}
 
 * supplies
@@ -7,53 +7,62 @@ RSRC vsrc vdd 1
 VBSRC vbsrc 0 {vbat}
 RBSRC vbsrc vbat 1
 
-* clock and comparator decision
+* shunt at zero input, common mode VBAT/2, through 10 ohm with 100 nF across
+VSHP shunt_p 0 {vbat/2}
+VSHN shunt_n 0 {vbat/2}
+RSHP shunt_p vshp 10
+RSHN shunt_n vshn 10
+CSHUNT vshp vshn 100n
+
+* clock through 50 ohm, 2 ns edges
 VCLK clks 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 RCLK clks clk 50
-VDEC dsrc 0 0
-RD dsrc d 50
-RDB vdd db 50
 
-* bias, clock generator and level shifters
+* reference through 50 ohm, trim word 32
+VREFP reference_p 0 1.15
+VREFN reference_n 0 0.65
+RREFP reference_p vrefp 50
+RREFN reference_n vrefn 50
+RTRIM0 trim0 0 1k
+RTRIM1 trim1 0 1k
+RTRIM2 trim2 0 1k
+RTRIM3 trim3 0 1k
+RTRIM4 trim4 0 1k
+RTRIM5 trim5 vdd 1k
+
+* whole modulator, with sense resistors in the sink lines between bias and the OTAs
 XBIAS vdd 0 ib1s ib2s vcmi vcmo ready bias
-XCG clk ready d db p1 p1b p1e p1eb p2 p2b p2e p2eb ch chb chd chdb ha hb strobe dacp dacn vdd 0 clock_gen
-XLS1 p1 p1h p1hb vdd vbat 0 level_shifter
-XLS2 p2 p2h p2hb vdd vbat 0 level_shifter
-XLSR ready rdyh rdyhb vdd vbat 0 level_shifter
-
-* sense resistors in the sink lines
 RIB1 ib1s ib1 1k
 RIB2 ib2s ib2 1k
+XCG clk ready d db p1 p1b p1e p1eb p2 p2b p2e p2eb ch chb chd chdb ha hb strobe dacp dacn vdd 0 clock_gen
+Xls_ha ha hah hahb vdd vbat 0 level_shifter
+Xls_hb hb hbh hbhb vdd vbat 0 level_shifter
+Xls_chd chd chdh chdhb vdd vbat 0 level_shifter
+Xls_p1 p1 p1h p1hb vdd vbat 0 level_shifter
+Xls_p2 p2 p2h p2hb vdd vbat 0 level_shifter
+Xls_dp dacp dph dphb vdd vbat 0 level_shifter
+Xls_dn dacn dnh dnhb vdd vbat 0 level_shifter
+Xls_rdy ready rdyh rdyhb vdd vbat 0 level_shifter
+Xsampler vshp vshn hah hahb hbh hbhb p1e p2e trim0 trim1 trim2 trim3 trim4 trim5 vcmi inp1 inn1 vbat vdd 0 sampler
+Xchop_in inp1 inn1 sump sumn ch chb vdd 0 chop_in
+Xota1 inp1 inn1 o1p o1n vcmo ib1 p1h p2h rdyh rdyhb vdd 0 ota1
+Xchop_out o1n o1p out1p out1n chdh chdhb vdd 0 chop_out
+Xintegrator1 sump sumn out1p out1n vrefp vrefn dph dnh p1e p2e vcmi rdyhb vdd vbat 0 integrator1
+Xintegrator2 out1p out1n inp2 inn2 o2n o2p vrefp vrefn dph dnh p1h p2h p1e p2e vcmi rdyhb vdd vbat 0 integrator2
+Xota2 inp2 inn2 o2p o2n vcmo ib2 p1h p2h rdyh rdyhb vdd 0 ota2
+Xcomparator o2p o2n strobe d db bs vdd 0 comparator
+CBS bs 0 50f
+Xwclock p1 p2 p1e p2e ch chb chd ha hb strobe dacp dacn 0 wires_clock_gen
+Xwls hah hahb hbh hbhb chdh chdhb p1h p2h dph dnh rdyh rdyhb 0 wires_level_shifter
+Xwsampler vshp vshn inp1 inn1 vcmi 0 wires_sampler
+Xwint1 sump sumn o1p o1n out1p out1n 0 wires_integrator1
+Xwint2 inp2 inn2 o2n o2p 0 wires_integrator2
+Xwcomparator d db bs 0 wires_comparator
 
-* ---- first integrator stand-in: CF1 10 pF, Cs 10 pF switched to VCMI (P1E) and the input (P2E)
-XOTA1 inp1 inn1 o1p o1n vcmo ib1 p1h p2h rdyh rdyhb vdd 0 ota1
-CF1P o1n inp1 10p
-CF1N o1p inn1 10p
-CSP1 csp 0 10p
-CSN1 csn 0 10p
-XS1P csp p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1N csn p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2P csp p2e inp1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2N csn p2e inn1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include circuit/wires.sp
 
-* ---- second integrator stand-in: Cs2 1.5 pF samples OUT1 on P1H, CF2 3 pF
-XOTA2 inp2 inn2 o2p o2n vcmo ib2 p1h p2h rdyh rdyhb vdd 0 ota2
-CF2P o2n inp2 3p
-CF2N o2p inn2 3p
-CS2P l2p r2p 1.5p
-CS2N l2n r2n 1.5p
-XT1P l2p p1h o1n 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT1N l2n p1h o1p 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2 l2p p2h l2n 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1P r2p p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1N r2n p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2P r2p p2e inp2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2N r2n p2e inn2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CCMPP o2p 0 20f
-CCMPN o2n 0 20f
-* ---- end of integrator stand-ins
-
-.tran 1n 10u 0 2n
+.save v(ib1s) v(ib1) v(ready) v(o1p) v(o1n) v(o2p) v(o2n) v(vcmo)
+.tran 1n 10u 0 20n
 .control
 run
 

@@ -32,8 +32,8 @@ VR2N r2 vrefn2 5m
 * OTA outputs held at VCMO
 VO out 0 0.9
 
-XI1 sump1 sumn1 out out vrefp1 vrefn1 vbat vbat vdd vdd t1 vdd vbat 0 integrator1
-XI2 o1p2 o1n2 inp2 inn2 out out vrefp2 vrefn2 vbat vbat vbat vbat vdd vdd t2 vdd vbat 0 integrator2
+XI1 sump1 sumn1 out out vrefp1 vrefn1 vbat vbat vdd vdd t1 0 vdd vbat 0 integrator1
+XI2 o1p2 o1n2 inp2 inn2 out out vrefp2 vrefn2 vbat vbat vbat vbat vdd vdd t2 0 vdd vbat 0 integrator2
 
 .control
 * Each dc sweep opens a new plot, so results are carried across in shell variables.

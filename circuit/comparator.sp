@@ -1,8 +1,15 @@
 * StrongARM comparator with SR latch
 .subckt comparator INP INN STROBE D DB BS VDD VSS
 
-* tail, on while STROBE is high, sized with the input pair
-XTAIL TAIL STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* internal strobe, one inverter behind the output gating
+* The latch inputs close on SB before SD starts the reset, so no reset transient reaches D.
+XSBP SB STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBN SB STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSDP SD SB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN SD SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail, on while SD is high, sized with the input pair
+XTAIL TAIL SD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, lvt for 0.17 V of drive at 0.9 V input and ss_cold
 * small W keeps the kickback onto the second integrator low, 1 mV still resolves in 2 ns
@@ -24,18 +31,22 @@ XCSN SN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* reset to VDD while STROBE is low, minimum devices
-XRSP SP STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRSN SN STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRFP FP STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRFN FN STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reset to VDD while SD is low, minimum devices
+XRSP SP SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRSN SN SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRFP FP SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRFN FN SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output inverters, equal loads on SP and SN whatever the latch holds
+* gated output stages, SPB = NOR(SP, SB), equal loads on SP and SN whatever the latch holds
 * strong pull-downs set a low threshold, so the common dip of SP and SN at the start of a decision moves neither
-XISPP SPB SP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XISPP SPG SP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XISPQ SPB SB SPG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XISPN SPB SP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XISNP SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XISPM SPB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XISNP SNG SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XISNQ SNB SB SNG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XISNN SNB SN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XISNM SNB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * NOR latch, D high when INP > INN, 2:1 devices for the DAC mux gates in clock_gen
 XLDP1 LD SNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -25,11 +25,11 @@ Xwsampler VSHP VSHN INP1 INN1 VCMI VSS wires_sampler
 Xchop_in INP1 INN1 SUMP SUMN CH CHB VDD VSS chop_in
 Xota1 INP1 INN1 O1P O1N VCMO IB1 P1H P2H RDYH RDYHB VDD VSS ota1
 Xchop_out O1N O1P OUT1P OUT1N CHDH CHDHB VDD VSS chop_out
-Xintegrator1 SUMP SUMN OUT1P OUT1N VREFP VREFN DPH DNH P1E P2E VCMI VDD VBAT VSS integrator1
+Xintegrator1 SUMP SUMN OUT1P OUT1N VREFP VREFN DPH DNH P1E P2E VCMI RDYHB VDD VBAT VSS integrator1
 Xwint1 SUMP SUMN O1P O1N OUT1P OUT1N VSS wires_integrator1
 
 * second integrator
-Xintegrator2 OUT1P OUT1N INP2 INN2 OUT2P OUT2N VREFP VREFN DPH DNH P1H P2H P1E P2E VCMI VDD VBAT VSS integrator2
+Xintegrator2 OUT1P OUT1N INP2 INN2 OUT2P OUT2N VREFP VREFN DPH DNH P1H P2H P1E P2E VCMI RDYHB VDD VBAT VSS integrator2
 Xota2 INP2 INN2 OUT2N OUT2P VCMO IB2 P1H P2H RDYH RDYHB VDD VSS ota2
 Xwint2 INP2 INN2 OUT2P OUT2N VSS wires_integrator2
 

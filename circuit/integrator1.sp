@@ -1,5 +1,5 @@
 * first integrator capacitors and switches
-.subckt integrator1 SUMP SUMN OUT1P OUT1N VREFP VREFN DPH DNH P1E P2E VCMI VDD VBAT VSS
+.subckt integrator1 SUMP SUMN OUT1P OUT1N VREFP VREFN DPH DNH P1E P2E VCMI RDYHB VDD VBAT VSS
 
 * feedback capacitors, 10 pF a side, top plate on the summing node
 XCFP1 SUMP OUT1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -64,5 +64,9 @@ XSLP1 LDP DPH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 p
 XSLP2 LDP DNH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSLN1 LDN DPH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSLN2 LDN DNH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* hold the summing nodes at VCMI until READY, so the first phase 2 starts from the working point
+XHP SUMP RDYHB VCMI VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN SUMN RDYHB VCMI VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends integrator1

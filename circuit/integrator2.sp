@@ -1,5 +1,5 @@
 * second integrator capacitors and switches
-.subckt integrator2 OUT1P OUT1N INP2 INN2 OUT2P OUT2N VREFP VREFN DPH DNH P1H P2H P1E P2E VCMI VDD VBAT VSS
+.subckt integrator2 OUT1P OUT1N INP2 INN2 OUT2P OUT2N VREFP VREFN DPH DNH P1H P2H P1E P2E VCMI RDYHB VDD VBAT VSS
 
 * sampling capacitors, 1.5 pF a side, bottom plate toward OUT1
 XCSP1 RSP LSP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -48,5 +48,9 @@ XSLP1 LDP DPH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 p
 XSLP2 LDP DNH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSLN1 LDN DPH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSLN2 LDN DNH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* hold the OTA inputs at VCMI until READY
+XHP INP2 RDYHB VCMI VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN INN2 RDYHB VCMI VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends integrator2
