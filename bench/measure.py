@@ -1,6 +1,7 @@
 """drum-gauge figure arithmetic"""
 
 import math
+import os
 
 FULL_SCALE_MV = 50.0
 DAC_LEVEL_MV = 75.0
@@ -10,6 +11,28 @@ START_CYCLES = 24
 
 class MeasureError(ValueError):
     pass
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file, each with at least the given number of numbers."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable line {line.strip()!r}")
+            if len(values) < columns:
+                raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(values)}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds no record")
+    return rows
 
 
 def sinc2_weights(length=WINDOW):

@@ -89,25 +89,6 @@ def environment():
     return {name: os.environ[name] for name in needed}
 
 
-def read_waves(path):
-    times, bits, columns = [], [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise measure.MeasureError(f"{path}:{number}: unreadable line {line.strip()!r}")
-            times.append(values[0])
-            bits.append(values[1])
-            columns.append(values[1::2])
-    if not times:
-        raise measure.MeasureError(f"{path} holds no samples")
-    return times, bits, columns
-
-
 def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
     """Run one whole-modulator transient and return its bits and supply figures."""
     env = env or environment()
@@ -148,7 +129,8 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
                 figures[name] = float(value)
             except ValueError:
                 raise SystemExit(f"modulator {tag}: measure {name} failed, see {folder}/ngspice.log")
-    times, levels, _ = read_waves(os.path.join(folder, "waves.txt"))
+    rows = measure.read_columns(os.path.join(folder, "waves.txt"), 2)
+    times, levels = [row[0] for row in rows], [row[1] for row in rows]
     # BS moves just after CLK rises, so sample it where CLK falls.
     bits = measure.sample_bits(times, levels, FIRST_RISE + PERIOD / 2, PERIOD, CYCLES, vdd / 2)
     figures["power_mw"] = -(vdd * figures["vdd_current_a"] + vbat * figures["vbat_current_a"]) * 1e3

@@ -23,24 +23,8 @@ MINUS = (64, 68)
 
 
 def read_record(path):
-    if not os.path.exists(path):
-        raise measure.MeasureError(f"{path} is missing")
-    times, values = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) < 2:
-                raise measure.MeasureError(f"{path}:{number}: expected time and value")
-            try:
-                times.append(float(fields[0]))
-                values.append(float(fields[1]))
-            except ValueError:
-                raise measure.MeasureError(f"{path}:{number}: unreadable line {line.strip()!r}")
-    if len(times) < 2:
-        raise measure.MeasureError(f"{path} holds no record")
-    return times, values
+    rows = measure.read_columns(path, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def sample_cycles(times, values, count):

@@ -14,26 +14,9 @@ SAMPLE_LEAD = 10e-9
 
 
 def read_record(path):
-    if not os.path.exists(path):
-        raise measure.MeasureError(f"{path} is missing")
-    times, out1, p2e = [], [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise measure.MeasureError(f"{path}:{number}: unreadable line {line.strip()!r}")
-            if len(values) < 4:
-                raise measure.MeasureError(f"{path}:{number}: expected OUT1 and P2E columns")
-            times.append(values[0])
-            out1.append(values[1])
-            p2e.append(values[3])
-    if len(times) < 2:
-        raise measure.MeasureError(f"{path} holds no record")
-    return times, out1, p2e
+    """Time, OUT1 and P2E columns of the settling deck's record."""
+    rows = measure.read_columns(path, 4)
+    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
 
 def value_at(times, values, at):

@@ -93,3 +93,26 @@ Comparator, SR latch and switch sizes found in block benches
 
 The first thin right-plate switch in the integrators (W = 2 um) reached 0.90 kohm at ss_cold,
 too close to the 1 kohm row, and became W = 3 um (0.57 kohm).
+
+Settling figure lost in numerical ringing
+-----------------------------------------
+
+The first settling run at tt never entered its 23 uV band: OUT1 alternated by about 0.5 mV
+from one 20 ns time step to the next through the whole long phase 2. This was trapezoidal
+integration ringing point to point, not the OTA. The settling deck now uses gear integration,
+which gives 185 ns at tt (``signoff sim`` of ``ota1_settling``, schematic).
+
+MOSFET count over the plan
+--------------------------
+
+The whole circuit has 371 MOSFETs against about 300 planned. The sampler's complementary trim
+switches and their inverters take 48, the bias block's start-up and divider switches 38, and the
+gated comparator latch 37. A 280-cycle run still takes about 13 CPU minutes at tt.
+
+Common-mode level of the first integrator
+-----------------------------------------
+
+In the whole modulator VCMI sits near 0.42 V instead of 0.5 V and the first integrator's input
+common mode near 0.38 V. Each phase 1 connects 20 pF of right plates to VCMI, whose divider is
+high-valued, and the switches' channel charge pulls the common mode down. The loop works there,
+but VCMI needs a lower source impedance or more decoupling.

@@ -124,3 +124,22 @@ def test_offset_without_gain_fails():
         measure.offset_from_slopes(1e-4, 1e-3, 1e-3, 1e-3)
     with pytest.raises(measure.MeasureError):
         measure.offset_from_slopes(1e-4, 1e-3, 0.0, 0.0)
+
+
+def test_reading_columns(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n")
+    assert measure.read_columns(str(table), 4) == [[0.0, 1.0, 0.0, 2.0], [1e-9, 1.5, 1e-9, 2.5]]
+
+
+def test_missing_short_or_garbled_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "none.txt"), 2)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1\n1e-9 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(short), 4)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1e-9 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(garbled), 2)
