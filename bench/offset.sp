@@ -1,10 +1,10 @@
 drum-gauge input offset from net charge
 
-* Front end of the first integrator, DACs idle (D and DB held low), integrator2 as its
-* sampling capacitors. One transient at each common mode (0 V, VBAT/2, 1.8 V, VBAT), each
+* Front end of the first integrator with the DACs idle, integrator2 as its sampling
+* capacitors. One transient at each common mode (0 V, VBAT/2, 1.8 V, VBAT), each
 * from .ic: 28 cycles at zero input, 20 at +vstep and 20 at -vstep. vplant is a known
 * offset in series with VSHP, for the bench's own test.
-.param vplant=0 vstep=0.25m cmsel=0
+.param vplant=0 vstep=0.15m cmsel=0
 .param cm={cmsel < 0.5 ? 0 : cmsel < 1.5 ? vbat/2 : cmsel < 2.5 ? 1.8 : vbat}
 
 * supplies
@@ -25,10 +25,18 @@ CSHUNT vshp vshn 100n
 VCLK clock 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
 RCLK clock clk 50
 
-* DAC code lines held low, trim word 32
+* DACs idle: the DAC level shifters' inputs are held low, and clock_gen's DAC outputs
+* see a shifter input's load. D and DB stay complementary, because clock_gen's DAC mux
+* shorts P1 to P2 when both are low.
 VLOW low 0 0
-RD low d 50
+VHIGH high 0 {vdd}
+RD high d 50
 RDB low db 50
+RDACP low dac_idle_p 50
+RDACN low dac_idle_n 50
+CDACP dacp 0 10f
+CDACN dacn 0 10f
+* trim word 32, reference
 RTRIM0 trim0 0 1k
 RTRIM1 trim1 0 1k
 RTRIM2 trim2 0 1k
@@ -46,8 +54,8 @@ Xls_hb hb hbh hbhb vdd vbat 0 level_shifter
 Xls_chd chd chdh chdhb vdd vbat 0 level_shifter
 Xls_p1 p1 p1h p1hb vdd vbat 0 level_shifter
 Xls_p2 p2 p2h p2hb vdd vbat 0 level_shifter
-Xls_dp dacp dph dphb vdd vbat 0 level_shifter
-Xls_dn dacn dnh dnhb vdd vbat 0 level_shifter
+Xls_dp dac_idle_p dph dphb vdd vbat 0 level_shifter
+Xls_dn dac_idle_n dnh dnhb vdd vbat 0 level_shifter
 Xls_rdy ready rdyh rdyhb vdd vbat 0 level_shifter
 Xsampler vshp vshn hah hahb hbh hbhb p1e p2e trim0 trim1 trim2 trim3 trim4 trim5 vcmi inp1 inn1 vbat vdd 0 sampler
 Xchop_in inp1 inn1 sump sumn ch chb vdd 0 chop_in

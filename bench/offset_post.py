@@ -13,7 +13,7 @@ SAMPLE_LEAD = 10e-9
 START_UP = 10
 CYCLES = 69
 COMMON_MODES = ("0", "half_vbat", "1p8", "vbat")
-STEP_V = 0.25e-3
+STEP_V = 0.15e-3
 LIMIT_V = 20e-3
 
 # (first, last) cycle of each slope window, in whole chop periods

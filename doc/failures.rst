@@ -116,3 +116,22 @@ In the whole modulator VCMI sits near 0.42 V instead of 0.5 V and the first inte
 common mode near 0.38 V. Each phase 1 connects 20 pF of right plates to VCMI, whose divider is
 high-valued, and the switches' channel charge pulls the common mode down. The loop works there,
 but VCMI needs a lower source impedance or more decoupling.
+
+Offset bench with an illegal DAC code
+-------------------------------------
+
+The first offset bench idled the DACs by holding both D and DB low. clock_gen's DAC mux is a
+pair of transmission gates that assumes DB = !D, so with both low it joined P1 to P2 through
+its PMOS devices, and both DAC level shifters followed. In the first full sign-off run this gave
+offset shifts up to 52.8 uV at ff_hot, and in one ff_hot sample the chopper state slipped by a
+cycle and voided the run. The bench now holds D high and DB low, and idles the DACs by holding
+the inputs of their level shifters low, with clock_gen's DAC outputs loaded as by a shifter.
+At tt the largest offset of the six samples then fell from 28.6 uV to 5.8 uV.
+
+Offset run voided by the chopper ripple
+---------------------------------------
+
+With the DACs idle, one tt sample left the +-20 mV window by 0.08 mV. The OTA's own mismatch
+offset shows at OUT1 as a ripple of about +-7 mV that alternates with the chop state, and the
++-0.25 mV calibration steps added 10 mV on top. The steps are now +-0.15 mV, which keeps the
+calibration within 6 mV.

@@ -30,9 +30,9 @@ last column.
 | Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.055% | 0.055% | 0.018% | `modulator`, schematic |
 | Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.24% | | | `linearity`, schematic |
 | Power, VDD and VBAT | 1.1 mW | 0.485 mW | | | `modulator`, schematic |
-| Offset before trim, worst of 6 mismatch samples | 150 uV | 28.6 uV | 7.6 uV | 83.7 uV (one sample voided) | `offset`, schematic |
-| Offset shift, 0 V to VBAT | 50 uV | 37.4 uV | 2.9 uV | 52.8 uV (missed) | `offset`, schematic |
-| Gain spread over common mode | 0.1% | 0.008% | 0.012% | 0.005% | `offset`, schematic |
+| Offset before trim, worst of 6 mismatch samples | 150 uV | 13.2 uV | 7.4 uV | 87.0 uV | `offset`, schematic |
+| Offset shift, 0 V to VBAT | 50 uV | 1.0 uV | 1.0 uV | 83.8 uV (missed) | `offset`, schematic |
+| Gain spread over common mode, no mismatch | 0.1% | 0.009% | 0.003% | 0.004% | `offset`, schematic |
 | ota1 phase margin, smaller network | 60 deg | 87.7 | 88.0 | 87.3 | `ota1_loop`, schematic |
 | ota1 CM-loop phase margin | 60 deg | 92.5 | 89.4 | 95.6 | `ota1_loop`, schematic |
 | ota1 settling to 0.01% | 400 ns | 185 ns | 268 ns | 141 ns | `ota1_settling`, schematic |
@@ -50,7 +50,8 @@ last column.
 | Integrator switch on-resistance | 1 kohm | 0.50 kohm | 0.71 kohm | 0.40 kohm | `switches`, schematic |
 
 The figures are from one `signoff run signoff/drum_gauge.toml` of the schematic at all three
-corners. The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
+corners, except the offset rows, which come from `signoff sim signoff/drum_gauge.toml offset`
+at all three corners with six fixed-seed mismatch samples after the offset bench was corrected. The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
 and ff_hot (1.98 V, 85 C, VBAT 5.0 V).
 
 Rows that are not met, and parts of the specification that are not built, stand in
