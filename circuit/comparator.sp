@@ -12,7 +12,7 @@ XSDN SD SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XTAIL TAIL SD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, lvt for 0.17 V of drive at 0.9 V input and ss_cold
-* small W keeps the kickback onto the second integrator low, 1 mV still resolves in 2 ns
+* small W keeps the kickback onto the second integrator low
 XINP FP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINN FN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

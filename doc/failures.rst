@@ -88,8 +88,8 @@ transient's print step of 2 ns also capped ngspice's largest step, so every flat
 cycle cost 250 points, and the global ``reltol=1e-4`` doubled the rest. The step limit is now
 50 ns and the default ``reltol`` is used, which gives about 180 points a cycle.
 
-Comparator, SR latch and switch sizes found in block benches
-------------------------------------------------------------
+Integrator right-plate switch weak at ss_cold
+---------------------------------------------
 
 The first thin right-plate switch in the integrators (W = 2 um) reached 0.90 kohm at ss_cold,
 too close to the 1 kohm row, and became W = 3 um (0.57 kohm).
@@ -126,7 +126,7 @@ its PMOS devices, and both DAC level shifters followed. In the first full sign-o
 offset shifts up to 52.8 uV at ff_hot, and in one ff_hot sample the chopper state slipped by a
 cycle and voided the run. The bench now holds D high and DB low, and idles the DACs by holding
 the inputs of their level shifters low, with clock_gen's DAC outputs loaded as by a shifter.
-At tt the largest offset of the six samples then fell from 28.6 uV to 5.8 uV.
+At tt the largest offset of the six samples fell from 28.6 uV to 13.2 uV with both changes below.
 
 Offset run voided by the chopper ripple
 ---------------------------------------

@@ -49,9 +49,9 @@ last column.
 | chop_out lag behind chop_in | 3 ns | 5.2 ns | 7.4 ns | 3.8 ns | `clock_gen`, schematic |
 | Integrator switch on-resistance | 1 kohm | 0.50 kohm | 0.71 kohm | 0.40 kohm | `switches`, schematic |
 
-The figures are from one `signoff run signoff/drum_gauge.toml` of the schematic at all three
-corners, except the offset rows, which come from `signoff sim signoff/drum_gauge.toml offset`
-at all three corners with six fixed-seed mismatch samples after the offset bench was corrected. The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
+The figures are from the `signoff run signoff/drum_gauge.toml` inside the clean-clone CI run
+described under Run times, on the schematic at all three corners, with six fixed-seed mismatch
+samples for the offset rows. The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
 and ff_hot (1.98 V, 85 C, VBAT 5.0 V).
 
 Rows that are not met, and parts of the specification that are not built, stand in
@@ -64,7 +64,7 @@ sign-off command `signoff`, which the project needs as a tool but does not conta
 machine:
 
 ```
-make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading
+make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 15 minutes)
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
@@ -103,12 +103,16 @@ only instances.
 
 ## Run times
 
-One 280-cycle whole-modulator transient took 14.2 to 15.3 CPU minutes in the sign-off run,
-against a plan of 10 minutes, and the bench limit is set at 45 minutes from that. The circuit has
-371 MOSFETs. One offset sample, four 70-cycle transients of the front end, takes about 7 CPU
-minutes. The whole `signoff run` took 32.6 minutes of wall time and 250 CPU minutes on 8 cores.
+One 280-cycle whole-modulator transient took 14.2 to 15.3 CPU minutes in the first full sign-off
+run and 20.2 to 21.0 CPU minutes (24 to 25 minutes of wall time) in the clean-clone CI run below,
+where every core was busy. The plan allowed 10 minutes, and the bench limit is set at 45 minutes
+from these figures. The circuit has 371 MOSFETs. One offset sample, four 70-cycle transients of
+the front end, takes about 7 CPU minutes.
 
-CI_TIME
+`.ci/run` on a clean clone with an empty HOME took 40.6 minutes of wall time on 8 cores: 4.5
+minutes of unit tests (most of it the offset bench's known-offset test) and 36 minutes of
+`signoff run`. This is above the 30 minutes that CI aims at. An earlier `signoff run` alone, before
+the offset bench's DAC idling was corrected, took 32.6 minutes of wall time and 250 CPU minutes.
 
 ## Files
 
