@@ -31,3 +31,32 @@ lock:
 
 clean:
 	rm -rf build
+
+# drawn front end: build/layout/front_end.gds from the Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC_PROBLEMS := -e rror -e arning -e "ouldn't" -e "an't " -e nvalid -e nknown -e roblem
+
+.PHONY: layout
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/front_end.tcl \
+	  </dev/null >magic.log 2>&1
+	@if grep -n $(MAGIC_PROBLEMS) build/layout/magic.log | grep -v "RLIMIT_NOFILE"; then \
+	  echo "layout: Magic reported the problems above (build/layout/magic.log)"; exit 1; fi
+	@test -s build/layout/front_end.gds || { echo "layout: no GDS written"; exit 1; }
+	@echo "layout: build/layout/front_end.gds"
+
+# each block's shortest bench at the crossed corners, outside CI (about 20 minutes on 2 cores)
+.PHONY: crossed
+crossed: layout
+	@signoff run crossed/crossed.toml -j 2 --out build/crossed; status=$$?; \
+	  cat build/crossed/spec/table.md; exit $$status
+
+# picture of the drawn front end for the documents
+.PHONY: layout-png
+layout-png: layout
+	klayout -zz -rd gds=build/layout/front_end.gds -rd png=doc/front_end_layout.png -r layout/front_end_png.py
+
+# the front end's sign-off reads the GDS that layout writes
+signoff: layout

@@ -73,10 +73,11 @@ CWCDHB chdhb 0 30f
 
 .tran 0.5n 10u
 .save v(clk) v(ready) v(p1) v(p1e) v(p2) v(p2e) v(ch) v(chd) v(ha) v(hb) v(strobe) v(dacp) v(dacn)
++ v(xdut.m) v(xdut.mb) v(xdut.s) v(xdut.sb)
 + v(hah) v(hahb) v(hbh) v(hbhb) v(chdh) v(chdhb) v(vdd) v(vbat) i(vdd)
 
 .control
-option interp
+set num_threads=1
 run
 let vh = v(vdd)[0]/2
 let bh = v(vbat)[0]/2
@@ -89,6 +90,9 @@ let lag = 1
 let g1 = 1
 let g2 = 1
 let sd = 0
+let dead = 1
+let on = 0.2*v(vdd)[0]
+let off = 0.8*v(vdd)[0]
 while k < ncycle
   let tf = 1.7u + k*1u
   let tr = 2.2u + k*1u
@@ -105,9 +109,23 @@ while k < ncycle
   meas tran tp2r when v(p2)=$&vh rise=1 td=$&tclkf
   meas tran tch when v(ch)=$&vh cross=1 td=$&tclkf
   meas tran tchd when v(chd)=$&vh cross=1 td=$&tclkf
-  meas tran tp2f when v(p2)=$&vh fall=1 td=$&tclkr
+  * P2 can fall just before CLK crosses VDD/2 at ff and -40 C, so search from 10 ns earlier
+  let tsearch = tclkr - 10n
+  meas tran tp2f when v(p2)=$&vh fall=1 td=$&tsearch
   meas tran tp1r when v(p1)=$&vh rise=1 td=$&tclkr
   meas tran tstr when v(strobe)=$&vh rise=1 td=$&tclkr
+
+  * toggle enables, each side of one latch shut before that side of the other opens
+  meas tran tmn when v(xdut.m)=$&on fall=1 td=$&tclkf
+  meas tran tsn when v(xdut.s)=$&on rise=1 td=$&tclkf
+  meas tran tmp when v(xdut.mb)=$&off rise=1 td=$&tclkf
+  meas tran tsp when v(xdut.sb)=$&off fall=1 td=$&tclkf
+  meas tran rsn when v(xdut.s)=$&on fall=1 td=$&tclkr
+  meas tran rmn when v(xdut.m)=$&on rise=1 td=$&tclkr
+  meas tran rsp when v(xdut.sb)=$&off rise=1 td=$&tclkr
+  meas tran rmp when v(xdut.mb)=$&off fall=1 td=$&tclkr
+  compose gaps values tsn-tmn tsp-tmp rmn-rsn rmp-rsp
+  let dt = vecmin(gaps)
   compose hv values th1 th2 th3 th4 th5 th6
   let last = vecmax(hv)
   let m = tp2e - last
@@ -130,6 +148,9 @@ while k < ncycle
   end
   if s > sd
     let sd = s
+  end
+  if dt < dead
+    let dead = dt
   end
   let k = k + 1
 end
@@ -157,5 +178,7 @@ echo "gap1_ns = $&gap1_ns"
 echo "gap2_ns = $&gap2_ns"
 echo "overlap_ok = $&overlap_ok"
 echo "strobe_delay_ns = $&strobe_delay_ns"
+let toggle_dead_ns = dead*1e9
+echo "toggle_dead_ns = $&toggle_dead_ns"
 .endc
 .end

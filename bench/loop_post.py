@@ -2,11 +2,13 @@
 """Phase margins from the loop-gain files of an OTA loop bench."""
 
 import os
+import re
 import sys
 
 import numpy as np
 
-NETWORKS = ("loop_p1.dat", "loop_p2.dat")
+MANIFEST = "run.log"
+MANIFEST_TAG = "loop networks:"
 COLUMNS = ("frequency", "dm_mag_db", "dm_phase_deg", "cm_mag_db", "cm_phase_deg")
 
 
@@ -35,6 +37,26 @@ def read_loop(path):
     return dict(zip(COLUMNS, data.T))
 
 
+def read_networks(folder):
+    """Return the network names that the deck announced in its log."""
+    path = os.path.join(folder, MANIFEST)
+    if not os.path.isfile(path):
+        raise LoopDataError(f"{path}: bench log is missing, so the list of networks is unknown")
+    with open(path, errors="replace") as handle:
+        lines = [line.strip() for line in handle if line.strip().startswith(MANIFEST_TAG)]
+    if len(lines) != 1:
+        raise LoopDataError(f"{path}: expected one '{MANIFEST_TAG}' line, found {len(lines)}")
+    names = lines[0][len(MANIFEST_TAG):].split()
+    if not names:
+        raise LoopDataError(f"{path}: the '{MANIFEST_TAG}' line names no network")
+    if len(set(names)) != len(names):
+        raise LoopDataError(f"{path}: a network is named twice in '{lines[0]}'")
+    for name in names:
+        if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise LoopDataError(f"{path}: '{name}' is not a network name")
+    return names
+
+
 def margin(frequency, mag_db, phase_deg):
     """Return (phase margin in deg, unity-gain frequency in Hz, DC loop gain in dB).
 
@@ -58,22 +80,21 @@ def margin(frequency, mag_db, phase_deg):
 
 
 def summarize(folder):
-    """Return the figures of both networks in a folder, in print order."""
+    """Return the figures of every network in a folder, worst margins first."""
     figures = {}
-    for name in NETWORKS:
-        loop = read_loop(os.path.join(folder, name))
-        tag = name.split("_")[1].split(".")[0]
+    for name in read_networks(folder):
+        loop = read_loop(os.path.join(folder, f"loop_{name}.dat"))
         for mode in ("dm", "cm"):
             try:
                 pm, ugf, dc = margin(loop["frequency"], loop[f"{mode}_mag_db"], loop[f"{mode}_phase_deg"])
             except LoopDataError as error:
-                raise LoopDataError(f"{name} {mode}: {error}") from None
-            figures[f"{mode}_pm_{tag}_deg"] = pm
-            figures[f"{mode}_ugf_{tag}_mhz"] = ugf / 1e6
-            figures[f"{mode}_dc_{tag}_db"] = dc
+                raise LoopDataError(f"loop_{name}.dat {mode}: {error}") from None
+            figures[f"{mode}_pm_{name}_deg"] = pm
+            figures[f"{mode}_ugf_{name}_mhz"] = ugf / 1e6
+            figures[f"{mode}_dc_{name}_db"] = dc
     result = {
-        "pm_deg": min(figures["dm_pm_p1_deg"], figures["dm_pm_p2_deg"]),
-        "cm_pm_deg": min(figures["cm_pm_p1_deg"], figures["cm_pm_p2_deg"]),
+        "pm_deg": min(value for key, value in figures.items() if key.startswith("dm_pm_")),
+        "cm_pm_deg": min(value for key, value in figures.items() if key.startswith("cm_pm_")),
     }
     result.update(figures)
     return result

@@ -55,6 +55,7 @@ CBS bs 0 50f
 
 XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs drum_gauge
 
+.options klu xmu=0.45
 .save v(bs) v(clk) i(VDD) i(VBAT) {probes}
 .tran 10n {stop} 0 50n
 

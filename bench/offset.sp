@@ -1,19 +1,26 @@
 drum-gauge input offset from net charge
 
 * Front end of the first integrator with the DACs idle, integrator2 as its sampling
-* capacitors. One transient at each common mode (0 V, VBAT/2, 1.8 V, VBAT), each
-* from .ic: 28 cycles at zero input, 20 at +vstep and 20 at -vstep. vplant is a known
-* offset in series with VSHP, for the bench's own test.
-.param vplant=0 vstep=0.15m cmsel=0
+* capacitors. One transient at each common mode (0 V, VBAT/2, 1.8 V, VBAT), each from a
+* 1 us supply ramp, so that READY releases the references and clamps at their working
+* points as in a real power-up. For the offset, 24 cycles at zero input, then in the first
+* run 8 cycles at +vstep and 8 at -vstep for the gain. With calibrate=1, the gain alone at
+* every common mode, with the steps from cycle 8. vplant is a known offset in series with
+* VSHP, for the bench's own test.
+.param vplant=0 vstep=0.15m calibrate=0 cmsel=0
 .param cm={cmsel < 0.5 ? 0 : cmsel < 1.5 ? vbat/2 : cmsel < 2.5 ? 1.8 : vbat}
+.param steps={cmsel < 0.5 ? 1 : calibrate}
+.param plus_at={calibrate > 0.5 ? 8.5u : 24.5u}
+.csparam calibrate_all = {calibrate}
 
-* supplies
-VDD vdd 0 {vdd}
+* supplies, core ramped from 0 V
+VDD vdd 0 PWL(0 0 1u {vdd})
 VBAT vbat 0 {vbat}
 
 * shunt terminals through 10 ohm, 100 nF across the pins
 VCM cm 0 {cm}
-VDIFF diff 0 PWL(0 0 28.5u 0 28.51u {vstep} 48.5u {vstep} 48.51u {-vstep} 68.5u {-vstep})
+VDIFF diff 0 PWL(0 0 {plus_at} 0 {plus_at + 10n} {vstep*steps} {plus_at + 8u} {vstep*steps}
++ {plus_at + 8.01u} {-vstep*steps} {plus_at + 17.1u} {-vstep*steps})
 ESHP shunt_p cm diff 0 0.5
 ESHN shunt_n cm diff 0 -0.5
 VPLANT shunt_p planted {-vplant}
@@ -49,41 +56,55 @@ VREFN vrefn 0 0.65
 * blocks
 Xbias vdd 0 ib1 ib2 vcmi vcmo ready bias
 Xclock clk ready d db p1 p1b p1e p1eb p2 p2b p2e p2eb ch chb chd chdb ha hb strobe dacp dacn vdd 0 clock_gen
-Xls_ha ha hah hahb vdd vbat 0 level_shifter
-Xls_hb hb hbh hbhb vdd vbat 0 level_shifter
-Xls_chd chd chdh chdhb vdd vbat 0 level_shifter
 Xls_p1 p1 p1h p1hb vdd vbat 0 level_shifter
 Xls_p2 p2 p2h p2hb vdd vbat 0 level_shifter
 Xls_dp dac_idle_p dph dphb vdd vbat 0 level_shifter
 Xls_dn dac_idle_n dnh dnhb vdd vbat 0 level_shifter
 Xls_rdy ready rdyh rdyhb vdd vbat 0 level_shifter
-Xsampler vshp vshn hah hahb hbh hbhb p1e p2e trim0 trim1 trim2 trim3 trim4 trim5 vcmi inp1 inn1 vbat vdd 0 sampler
-Xchop_in inp1 inn1 sump sumn ch chb vdd 0 chop_in
+Xfront vshp vshn ha hb chd ch chb p1e p2e trim0 trim1 trim2 trim3 trim4 trim5 vcmi inp1 inn1
++ sump sumn o1p o1n out1p out1n vbat vdd 0 front_end
 Xota1 inp1 inn1 o1p o1n vcmo ib1 p1h p2h rdyh rdyhb vdd 0 ota1
-Xchop_out o1n o1p out1p out1n chdh chdhb vdd 0 chop_out
 Xintegrator1 sump sumn out1p out1n vrefp vrefn dph dnh p1e p2e vcmi rdyhb vdd vbat 0 integrator1
 Xwclock p1 p2 p1e p2e ch chb chd ha hb strobe dacp dacn 0 wires_clock_gen
-Xwls hah hahb hbh hbhb chdh chdhb p1h p2h dph dnh rdyh rdyhb 0 wires_level_shifter
-Xwsampler vshp vshn inp1 inn1 vcmi 0 wires_sampler
+Xwls p1h p2h dph dnh rdyh rdyhb 0 wires_level_shifter
+Xwfront inp1 inn1 vcmi 0 wires_front_end
 Xwint1 sump sumn o1p o1n out1p out1n 0 wires_integrator1
 
-* integrator2 sampling capacitors as the OUT1 load
-CLOADP out1p 0 1.6p
-CLOADN out1n 0 1.6p
+* integrator2's sampling capacitors as the OUT1 load
+XCLOADP out1p 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=3
+XCLOADN out1n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=3
 
 .include circuit/wires.sp
 
-.ic v(sump)=0.5 v(sumn)=0.5 v(inp1)=0.5 v(inn1)=0.5 v(out1p)=0.9 v(out1n)=0.9
-.save v(out1p) v(out1n)
+* Trapezoidal integration rings on the extracted front end at ss_cold and scatters the
+* per-cycle charge by several uV. A little damping removes it and runs faster.
+.options klu xmu=0.45
+.save v(out1p) v(out1n) v(vshp) v(vshn)
 
 .control
 set num_threads=1
+
 foreach select 0 1 2 3
   alterparam cmsel = $select
   reset
-  tran 10n 69.6u 0 50n
+
+  * tighten the tolerance for the gain spread, whose 0.1% is a few uV a cycle
+  if calibrate_all > 0.5
+    option reltol=1e-4
+  end
+
+  if $select = 0 and calibrate_all < 0.5
+    tran 10n 41.6u 0 50n
+  else
+    tran 10n 25.6u 0 50n
+  end
   let out1d = v(out1p) - v(out1n)
-  wrdata offset_out1_$select out1d
+  let vind = v(vshp) - v(vshn)
+  if calibrate_all > 0.5
+    wrdata gain_out1_$select out1d vind
+  else
+    wrdata offset_out1_$select out1d vind
+  end
   echo "offset run $select done"
   destroy all
 end

@@ -77,24 +77,20 @@ XN out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * blocks
 Xbias vdd 0 ib1 ib2 vcmi vcmo ready bias
 Xclock clk ready d db p1 p1b p1e p1eb p2 p2b p2e p2eb ch chb chd chdb ha hb strobe dacp dacn vdd 0 clock_gen
-Xls_ha ha hah hahb vdd vbat 0 level_shifter
-Xls_hb hb hbh hbhb vdd vbat 0 level_shifter
-Xls_chd chd chdh chdhb vdd vbat 0 level_shifter
 Xls_p1 p1 p1h p1hb vdd vbat 0 level_shifter
 Xls_p2 p2 p2h p2hb vdd vbat 0 level_shifter
 Xls_dp dacp dph dphb vdd vbat 0 level_shifter
 Xls_dn dacn dnh dnhb vdd vbat 0 level_shifter
 Xls_rdy ready rdyh rdyhb vdd vbat 0 level_shifter
-Xsampler vshp vshn hah hahb hbh hbhb p1e p2e trim0 trim1 trim2 trim3 trim4 trim5 vcmi inp1 inn1 vbat vdd 0 sampler
-Xchop_in inp1 inn1 sump sumn ch chb vdd 0 chop_in
+Xfront vshp vshn ha hb chd ch chb p1e p2e trim0 trim1 trim2 trim3 trim4 trim5 vcmi inp1 inn1
++ sump sumn o1p o1n out1p out1n vbat vdd 0 front_end
 Xota1 inp1 inn1 o1p o1n vcmo ib1 p1h p2h rdyh rdyhb vdd 0 ota1
-Xchop_out o1n o1p out1p out1n chdh chdhb vdd 0 chop_out
 Xintegrator1 sump sumn out1p out1n vrefp vrefn dph dnh p1e p2e vcmi rdyhb vdd vbat 0 integrator1
 Xintegrator2 out1p out1n inp2 inn2 out2p out2n vrefp vrefn dph dnh p1h p2h p1e p2e vcmi rdyhb vdd vbat 0 integrator2
 Xota2 inp2 inn2 out2n out2p vcmo ib2 p1h p2h rdyh rdyhb vdd 0 ota2
 Xwclock p1 p2 p1e p2e ch chb chd ha hb strobe dacp dacn 0 wires_clock_gen
-Xwls hah hahb hbh hbhb chdh chdhb p1h p2h dph dnh rdyh rdyhb 0 wires_level_shifter
-Xwsampler vshp vshn inp1 inn1 vcmi 0 wires_sampler
+Xwls p1h p2h dph dnh rdyh rdyhb 0 wires_level_shifter
+Xwfront inp1 inn1 vcmi 0 wires_front_end
 Xwint1 sump sumn o1p o1n out1p out1n 0 wires_integrator1
 Xwint2 inp2 inn2 out2p out2n 0 wires_integrator2
 

@@ -6,25 +6,21 @@ Xbias VDD VSS IB1 IB2 VCMI VCMO READY bias
 Xclock CLK READY D DB P1 P1B P1E P1EB P2 P2B P2E P2EB CH CHB CHD CHDB HA HB STROBE DACP DACN VDD VSS clock_gen
 Xwclock P1 P2 P1E P2E CH CHB CHD HA HB STROBE DACP DACN VSS wires_clock_gen
 
-* VBAT-level phases
-Xls_ha HA HAH HAHB VDD VBAT VSS level_shifter
-Xls_hb HB HBH HBHB VDD VBAT VSS level_shifter
-Xls_chd CHD CHDH CHDHB VDD VBAT VSS level_shifter
+* VBAT-level phases outside the front end
 Xls_p1 P1 P1H P1HB VDD VBAT VSS level_shifter
 Xls_p2 P2 P2H P2HB VDD VBAT VSS level_shifter
 Xls_dp DACP DPH DPHB VDD VBAT VSS level_shifter
 Xls_dn DACN DNH DNHB VDD VBAT VSS level_shifter
 Xls_rdy READY RDYH RDYHB VDD VBAT VSS level_shifter
-Xwls HAH HAHB HBH HBHB CHDH CHDHB P1H P2H DPH DNH RDYH RDYHB VSS wires_level_shifter
+Xwls P1H P2H DPH DNH RDYH RDYHB VSS wires_level_shifter
 
-* flying-capacitor input
-Xsampler VSHP VSHN HAH HAHB HBH HBHB P1E P2E TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VCMI INP1 INN1 VBAT VDD VSS sampler
-Xwsampler VSHP VSHN INP1 INN1 VCMI VSS wires_sampler
+* sampler, its shifters and both first-integrator choppers, drawn as one cell
+Xfront VSHP VSHN HA HB CHD CH CHB P1E P2E TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VCMI INP1 INN1
++ SUMP SUMN O1P O1N OUT1P OUT1N VBAT VDD VSS front_end
+Xwfront INP1 INN1 VCMI VSS wires_front_end
 
 * first integrator, chopped
-Xchop_in INP1 INN1 SUMP SUMN CH CHB VDD VSS chop_in
 Xota1 INP1 INN1 O1P O1N VCMO IB1 P1H P2H RDYH RDYHB VDD VSS ota1
-Xchop_out O1N O1P OUT1P OUT1N CHDH CHDHB VDD VSS chop_out
 Xintegrator1 SUMP SUMN OUT1P OUT1N VREFP VREFN DPH DNH P1E P2E VCMI RDYHB VDD VBAT VSS integrator1
 Xwint1 SUMP SUMN O1P O1N OUT1P OUT1N VSS wires_integrator1
 

@@ -52,6 +52,15 @@ XCDN1 RDN LDN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDN2 RDN LDN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDN3 RDN LDN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
+* estimated plate fringe of CF1 and DAC1
+* The drawn front end extracts about 23 fF between the plates of each 15.66 um unit
+* beyond the model. CF1 and DAC1 use the same unit, so they carry the same share until
+* they are drawn, which keeps Cs/CF1 and Cs/DAC1 at their extracted ratios.
+CWFP SUMP OUT1P 460f
+CWFN SUMN OUT1N 460f
+CWDP RDP LDP 69f
+CWDN RDN LDN 69f
+
 * right plates, Ron 0.57 kohm at ss_cold and VCMI 0.55 V
 * both sides equal, so the channel charge lands as common mode
 XSRP1 RDP P1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -59,11 +68,11 @@ XSRP2 RDP P2E SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd
 XSRN1 RDN P1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSRN2 RDN P2E SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* left plates, VBAT-level gates, Ron 0.66 kohm at VREFP 1.15 V and ss_cold
-XSLP1 LDP DPH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSLP2 LDP DNH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSLN1 LDN DPH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSLN2 LDN DNH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* left plates, VBAT-level gates, W = 8 keeps Ron under 1 kohm at VREFP 1.15 V, ss and 85 C
+XSLP1 LDP DPH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLP2 LDP DNH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLN1 LDN DPH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLN2 LDN DNH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold the summing nodes at VCMI until READY, so the first phase 2 starts from the working point
 XHP SUMP RDYHB VCMI VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,10 +28,10 @@ XCDP1 RDP LDP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDN1 RDN LDN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * input and shorting switches, VBAT-level gates for OUT1 between 0.6 and 1.2 V
-* W = 6 gives 0.71 kohm at ss_cold, the same device as the DAC switches
-XSIP LSP P1H OUT1P VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSIN LSN P1H OUT1N VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSSH LSP P2H LSN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* W = 8 keeps Ron under 1 kohm at ss and 85 C with VBAT 3.0 V, the same device as the DAC switches
+XSIP LSP P1H OUT1P VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSIN LSN P1H OUT1N VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSSH LSP P2H LSN VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * right plates, same thin switch as the first integrator, equal on both sides
 XSRP1 RSP P1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -44,10 +44,10 @@ XSDN1 RDN P1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd
 XSDN2 RDN P2E INN2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DAC left plates, switched as in the first integrator
-XSLP1 LDP DPH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSLP2 LDP DNH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSLN1 LDN DPH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSLN2 LDN DNH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSLP1 LDP DPH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLP2 LDP DNH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLN1 LDN DPH VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLN2 LDN DNH VREFP VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold the OTA inputs at VCMI until READY
 XHP INP2 RDYHB VCMI VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

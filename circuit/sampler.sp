@@ -34,13 +34,14 @@ XCP17 RP LP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCP18 RP LP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCPF RP LP sky130_fd_pr__cap_mim_m3_1 w=13.89 l=13.89
 
-* CsP trim, 19 fF to 608 fF
+* CsP trim, 19 fF to 608 fF, bit 5 in two halves that fit the unit pitch
 XCPT0 TP0 LP sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
 XCPT1 TP1 LP sky130_fd_pr__cap_mim_m3_1 w=4.21 l=4.21
 XCPT2 TP2 LP sky130_fd_pr__cap_mim_m3_1 w=6.01 l=6.01
 XCPT3 TP3 LP sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 XCPT4 TP4 LP sky130_fd_pr__cap_mim_m3_1 w=12.18 l=12.18
-XCPT5 TP5 LP sky130_fd_pr__cap_mim_m3_1 w=17.29 l=17.29
+XCPT5A TP5 LP sky130_fd_pr__cap_mim_m3_1 w=12.17 l=12.17
+XCPT5B TP5 LP sky130_fd_pr__cap_mim_m3_1 w=12.17 l=12.17
 
 * CsP trim switches, 1.4 kohm with 0.61 pF settles in 1 ns
 XSP0 TP0 TRIM0 RP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,13 +82,14 @@ XCN17 RN LN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCN18 RN LN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCNF RN LN sky130_fd_pr__cap_mim_m3_1 w=13.89 l=13.89
 
-* CsN trim, 19 fF to 608 fF
+* CsN trim, 19 fF to 608 fF, bit 5 in two halves that fit the unit pitch
 XCNT0 TN0 LN sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
 XCNT1 TN1 LN sky130_fd_pr__cap_mim_m3_1 w=4.21 l=4.21
 XCNT2 TN2 LN sky130_fd_pr__cap_mim_m3_1 w=6.01 l=6.01
 XCNT3 TN3 LN sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 XCNT4 TN4 LN sky130_fd_pr__cap_mim_m3_1 w=12.18 l=12.18
-XCNT5 TN5 LN sky130_fd_pr__cap_mim_m3_1 w=17.29 l=17.29
+XCNT5A TN5 LN sky130_fd_pr__cap_mim_m3_1 w=12.17 l=12.17
+XCNT5B TN5 LN sky130_fd_pr__cap_mim_m3_1 w=12.17 l=12.17
 
 * CsN trim switches, 1.4 kohm with 0.61 pF settles in 1 ns
 XSN0 TN0 TRIM0 RN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

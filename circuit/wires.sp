@@ -19,30 +19,23 @@ C11 DACP VSS 20f
 C12 DACN VSS 20f
 .ends wires_clock_gen
 
-* level_shifter outputs, HV gate lines
-.subckt wires_level_shifter HAH HAHB HBH HBHB CHDH CHDHB P1H P2H DPH DNH RDYH RDYHB VSS
-C1 HAH VSS 40f
-C2 HAHB VSS 40f
-C3 HBH VSS 40f
-C4 HBHB VSS 40f
-C5 CHDH VSS 30f
-C6 CHDHB VSS 30f
-C7 P1H VSS 60f
-C8 P2H VSS 60f
-C9 DPH VSS 40f
-C10 DNH VSS 40f
-C11 RDYH VSS 30f
-C12 RDYHB VSS 30f
+* level_shifter outputs outside the front end
+.subckt wires_level_shifter P1H P2H DPH DNH RDYH RDYHB VSS
+C1 P1H VSS 60f
+C2 P2H VSS 60f
+C3 DPH VSS 40f
+C4 DNH VSS 40f
+C5 RDYH VSS 30f
+C6 RDYHB VSS 30f
 .ends wires_level_shifter
 
-* sampler
-.subckt wires_sampler VSHP VSHN INP1 INN1 VCMI VSS
-C1 VSHP VSS 100f
-C2 VSHN VSS 100f
-C3 INP1 VSS 60f
-C4 INN1 VSS 60f
-C5 VCMI VSS 100f
-.ends wires_sampler
+* routes from the drawn front end to the pins, ota1 and bias
+* Its own wiring is in its extraction.
+.subckt wires_front_end INP1 INN1 VCMI VSS
+C1 INP1 VSS 30f
+C2 INN1 VSS 30f
+C3 VCMI VSS 100f
+.ends wires_front_end
 
 * first integrator
 .subckt wires_integrator1 SUMP SUMN O1P O1N OUT1P OUT1N VSS

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and reviewed a second
-time later for the cases R13 to R16. Each row names the failing case, how bad it is, the fix taken
-into the design, and the bench or run that now covers it. "Not built yet" marks a part that does
-not exist in this release; its row stands in ``signoff/pending``.
+time later for the cases R13 to R16. The first landed circuit was then read with its netlists and
+waveforms for the cases L1 to L6, each block was run at the crossed corners (X1 to X3), and two
+faults were planted (F1, F2). Each row names the failing case, how bad it is, the fix taken into
+the design, and the bench or run that now covers it. "Not built yet" marks a part that does not
+exist in this release; its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +89,8 @@ not exist in this release; its row stands in ``signoff/pending``.
      - Offset budget on the drawn core
      - At most 40 aF differential, no HV line over the array or beside INP1/INN1, shields where
        lines cross.
-     - Not built yet: ``offset`` on the extracted core.
+     - ``hv_coupling`` on the extracted front end (row ``hv_gate_coupling`` of
+       ``signoff/front_end.toml``), and ``offset`` on the extracted front end.
    * - R12
      - The whole check needs about 60 runs, and a clock generator of standard cells makes a
        280-cycle run slow.
@@ -109,7 +112,8 @@ not exist in this release; its row stands in ``signoff/pending``.
      - The sampler, its level shifters and both choppers are drawn as one cell with their
        interconnect and extracted whole with coupling capacitance, and both offset rows use that
        netlist.
-     - Not built yet: layout.
+     - ``layout/front_end.tcl`` draws them as the one cell ``front_end``, and every bench that
+       holds it simulates its capacitance extraction, ``offset`` among them.
    * - R15
      - A gain bench that trims again at each supply point hides supply drift that a production
        part, trimmed once, shows.
@@ -125,3 +129,77 @@ not exist in this release; its row stands in ``signoff/pending``.
      - ``startup_slow`` (1 ms ramp) and ``startup_zero`` (full VDD from the zero-current state),
        rows ``bias_startup_slow_ramp``, ``ready_slow_ramp``, ``bias_startup_zero_state`` and
        ``ready_zero_state``.
+   * - L1
+     - clock_gen's Fs/2 toggle, two transmission gates clocked by P1 and P1B from different
+       stages, conducted through both gates at one P1 rise in an ff_hot mismatch sample, so CH,
+       CHD, HA and HB toggled twice. That one slip was the whole 83.8 uV ``offset_shift`` miss.
+     - Breaks the main figure at random
+     - A master-slave toggle of clocked inverters, the master open only while P1E and a delayed
+       P1 are both high and the slave only while both are low, so one is shut at least 1.9 ns
+       before the other opens.
+     - ``chop_slip`` (row ``chop_slips``, 301 cycles, six samples at every corner) and
+       ``clock_gen`` (row ``toggle_dead_time``).
+   * - L2
+     - The CMFB sink replica of both OTAs ran at another current density and drain voltage than
+       the sinks, so the output common mode settled 10 mV (ota1, tt) to 2% (ota2) off VCMO.
+     - Misses both CMFB start-up rows
+     - Sinks, cascodes and sources built of units equal to their replica, the replica's drain
+       set to the mean drain voltage of the sources it copies, and a dummy switch on the sense
+       node that cancels the phase-to-phase ripple.
+     - ``startup``, 20 us at every corner (rows ``ota1_cmfb_startup`` and ``ota2_cmfb_startup``).
+   * - L3
+     - ``ota1_loop`` and ``ota2_loop`` loaded the OTAs with ideal resistors and capacitors.
+     - Binding rows judged on a stand-in
+     - Phase networks built of the project's cells (the front end, both integrators, the
+       comparator), switches held by each phase's gate levels, both chop states. The real load
+       showed ota2's common-mode margin at 57.3 to 58.6 deg, which 0.25 pF on each output mended.
+     - ``ota1_loop`` and ``ota2_loop`` (the phase-margin rows).
+   * - L4
+     - The offset window opened while the zero-input slope still settled from an operating point
+       with READY high.
+     - A few uV of false offset
+     - Each common mode starts from a 1 us supply ramp, and the window runs from cycle 8, where
+       the slope has settled. The deck prints ``settle_uv``.
+     - ``offset``, and ``tests/test_offset_bench.py``, which reads back a planted 100 uV.
+   * - L5
+     - VCMI near 0.42 V and ota1's input common mode near 0.38 V in the whole modulator.
+     - Headroom not shown at the real levels
+     - The low levels came from runs that start at an operating point. From a supply ramp VCMI
+       is 0.45 to 0.55 V, and the thin switches have at least 0.38 V of overdrive.
+     - ``input_cm`` (rows ``thin_switch_overdrive`` and ``ota1_tail_headroom``) and
+       ``make crossed``.
+   * - L6
+     - At the whole modulator's operating point the comparator's latch sits at D = DB = 0.86 V,
+       and both reference switches of each DAC capacitor conduct (1.5 mA).
+     - Minor, until the first strobe
+     - The comparator's outputs are both low while the latch is unresolved, each waits for the
+       other to fall, and clock_gen's DAC phases are AND-OR gates held low until READY.
+     - ``dac_phases`` (row ``dac_exclusive``) and ``startup`` (row ``dac_exclusive_startup``).
+   * - X1
+     - At slow process and 85 C with VDD 1.62 V and VBAT 3.0 V, the integrators' g5v0d10v5
+       switches reached 1.086 kohm against 1 kohm.
+     - Gain and settling off the corners
+     - Those switches went from 6 to 8 um.
+     - ``switches`` at the slow corner and 85 C (row ``switch_on_resistance_hot``), and
+       ``make crossed``.
+   * - X2
+     - ota2's common-mode margin fell to 57.8 to 59.6 deg at three crossings.
+     - Stability off the corners
+     - The common-mode load of L3.
+     - ``make crossed``.
+   * - X3
+     - Process and resistor or capacitor crossings cannot be rows without new corners for every
+       row.
+     - Coverage
+     - Each block's shortest bench runs at six crossings outside CI.
+     - ``make crossed``, with its table in ``doc/crossed_corners.rst``.
+   * - F1
+     - clock_gen's chop_out delay left out, so chop_out switches with chop_in.
+     - Planted circuit fault
+     - None, a planted fault.
+     - ``tests/faults/no_chop_out_delay.patch``, caught by row ``chop_lag``.
+   * - F2
+     - An HV gate line routed over the array and beside INP1 in the layout.
+     - Planted layout fault
+     - None, a planted fault.
+     - ``tests/faults/hv_line_beside_inp1.patch``, caught by row ``hv_gate_coupling``.

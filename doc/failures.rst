@@ -115,7 +115,10 @@ Common-mode level of the first integrator
 In the whole modulator VCMI sits near 0.42 V instead of 0.5 V and the first integrator's input
 common mode near 0.38 V. Each phase 1 connects 20 pF of right plates to VCMI, whose divider is
 high-valued, and the switches' channel charge pulls the common mode down. The loop works there,
-but VCMI needs a lower source impedance or more decoupling.
+but VCMI needs a lower source impedance or more decoupling. A later bench that starts from a supply
+ramp (``input_cm``) found VCMI at 0.501 V at tt and 0.453 V at ss_cold, with 0.38 V of overdrive
+on the thin switches at ss_cold, so the low levels came from starting at an operating point where
+READY is already high, and VCMI was left as it is.
 
 Offset bench with an illegal DAC code
 -------------------------------------
@@ -135,3 +138,132 @@ With the DACs idle, one tt sample left the +-20 mV window by 0.08 mV. The OTA's 
 offset shows at OUT1 as a ripple of about +-7 mV that alternates with the chop state, and the
 +-0.25 mV calibration steps added 10 mV on top. The steps are now +-0.15 mV, which keeps the
 calibration within 6 mV.
+
+Offset window opened during start-up
+------------------------------------
+
+The offset deck started each common mode from ``.ic`` at an operating point where READY was
+already high, so the references and clamps never held the working point. The first phase 1
+kicked VCMI to 0.9 V, and the summing-node common mode then crept back through the 155 kohm
+VCMI divider with a time constant of about seven cycles. With mismatch at ff_hot the zero-input
+slope moved from -12 to -5.6 uV a cycle across cycles 4 to 24, so the window of cycles 12 to 28
+carried a few uV of start-up. The deck now ramps VDD from 0 V in 1 us, so READY releases VCMI,
+VCMO, the summing nodes and the OTA outputs at their working points. The slope is settled
+within 0.2 uV a cycle by cycle 4, and the window runs from cycle 8 to 24. The deck prints
+``settle_uv``, the difference of the two halves of the window referred to the input.
+
+Common-mode steps inside one transient
+--------------------------------------
+
+One transient with a plateau at each common mode was tried in place of a run from power-up at
+each. A 2 us step of the common mode from 0 V to VBAT pushed the summing-node common mode far
+out of ota1's input range, and OUT1 came back 18 to 57 mV away from where it was (six samples,
+ff_hot), past the 20 mV in which an offset figure is valid, and still drifting 36 cycles later.
+The deck keeps one run from power-up at each common mode, which costs 25 cycles each.
+
+Extracted unit capacitors against undrawn ones
+----------------------------------------------
+
+The extraction of the drawn front end puts about 23 fF between the plates of each 15.66 um MIM
+unit beyond the model, 434 fF on each Cs. CF1 and DAC1 in the schematic of integrator1 lack it,
+so Cs/DAC1 rose by 4.3% and the whole-modulator reading with it, 2.1% of full scale at +25 mV,
+although a drawn integrator of the same units keeps the ratio. integrator1 now carries the
+same fringe as estimated capacitors beside CF1 and DAC1, until it is drawn.
+
+Trapezoidal ringing on the extracted front end
+----------------------------------------------
+
+At ss_cold the extracted front end made the per-cycle charge in the offset deck scatter by
+about 10 uV at OUT1 from one chop period to the next, between two values, where the schematic
+gave 0.5 uV. Gear integration removed the scatter at twice the run time. A little damping of
+the trapezoidal rule (``xmu=0.45``) removed it as well and runs 10% faster, so the offset deck
+and the whole-modulator command use it. The whole modulator at tt gave the same mean with and
+without it.
+
+Gain spread in the noise of the solver
+--------------------------------------
+
+On the extracted front end the gain spread over the four common modes read 0.085% at ff_hot and
+0.19 to 0.21% at ss_cold against 0.1%, with no mismatch. In the ss_cold runs the same cycle's
+OUT1 step differed by up to 8 uV from one common mode to the next, while its neighbours agreed
+within 2 uV, which is the solver's tolerance and not the circuit. 8 uV is a fifth of a per cent
+of a 4-cycle calibration window. The gain-only runs of the deck now step the input by +-0.5 mV
+and run at ``reltol=1e-4``, which gives 0.024% at ss_cold.
+
+Known offset read back on the extraction
+----------------------------------------
+
+The bench's own test planted 100 uV and read 88.3 uV at tt on the extracted front end, where
+the schematic gives 99.3 uV. The extraction has an offset of its own, -11 uV at tt with no
+mismatch, and the test read the sum. The test now runs the deck without and with the planted
+offset and reads back the difference.
+
+Integrator switches at slow process and 85 C
+--------------------------------------------
+
+At the crossing of slow process with 85 C, VDD 1.62 V and VBAT 3.0 V, integrator2's input
+switch reached 1.086 kohm, its shorting switch 1.076 kohm and the DAC switches 1.012 kohm,
+against 1 kohm, with 6 um g5v0d10v5 gates (``make crossed``). Mobility falls when hot. All
+g5v0d10v5 switches of both integrators are now 8 um wide, which gives 0.81 kohm there, and
+the row ``switch_on_resistance_hot`` holds the slow corner at 85 C.
+
+Chopper toggle race
+-------------------
+
+In an ff_hot mismatch sample of the offset deck, CH, CHD, HA and HB toggled an extra time just
+after one rise of CLK, and that one slip was the whole 83.8 uV offset_shift miss of the first
+sign-off run. The toggle was a master and slave of transmission gates clocked by P1 and P1B,
+which come from different stages with slow edges, and at that edge both gates conducted (P1 at
+0.72 V, P1B at 0.98 V). It is now a master and slave of clocked inverters whose enables come
+from P1E and a delayed copy of P1, so one latch is shut at least 1.9 ns before the other opens.
+
+Static toggle flipped by the solver
+-----------------------------------
+
+The first replacement, a flip-flop with keepers, gave 135 slips in 301 cycles at tt. A keeper
+latch node rang under the trapezoidal rule at the 50 ns steps that the long runs take, and
+flipped, while a 5 ns step gave none. The toggle now has no keepers, and each stored node
+floats for at most 0.55 us.
+
+Dynamic toggle node leaking at ff_hot
+-------------------------------------
+
+Without keepers, a 0.15 um pfet_01v8 in the clocked inverters leaked about 37 nA at ff_hot and
+lost a stored low within 0.3 us, so every cycle slipped. The clocked PMOS are 0.5 um long.
+
+CMFB replicas at another current density
+----------------------------------------
+
+ota1's output common mode settled about 10 mV above VCMO at tt and ota2's about 2% off at
+ss_cold and ff_hot. The sink replica ran at another current density and drain voltage than the
+sinks, and the kit's models give a 4 um nfet_01v8 10% less current per width than a 64 um one
+at the same gate voltage. Sinks, cascodes and current sources are now built of units equal to
+their replicas, a resistor sets the replica's drain at the mean drain voltage of the sources it
+copies, and the static error is at most 0.4 mV at every corner. A replica cascode biased from the
+top-source bias was tried first and formed a loop through that bias that starved it (NBO at
+0.50 V, ota1's common mode 0.77 V off), so it was removed.
+
+DAC reference switches on together
+----------------------------------
+
+From the whole modulator's operating point the NOR latch sat at D = DB = 0.86 V, the DAC mux
+turned on both reference switches of each DAC capacitor, and VREFP fed VREFN with 1.5 mA until
+the first strobe. During the supply ramp P1 and P2 both sat near 1 V, which overlapped DPH and
+DNH for 123 ns, and a decision that flipped during P1 overlapped them for 0.7 to 2.7 ns through
+the shifters' skew. The comparator's outputs are now both low while its latch is unresolved and
+each waits for the other to fall, and clock_gen's DAC phases are AND-OR gates held low until
+READY. The price is 5 to 8 ns of the comparator's margin before P1.
+
+ota2's common-mode loop on its real load
+----------------------------------------
+
+The stand-in load of the first loop bench put 0.3 pF on each node and showed ota2's
+common-mode margin met. With integrator2 and the comparator as the load, the outputs carry
+almost no common-mode load in phase 1, and the common-mode loop crossed over at 68 to 103 MHz
+with 57.3 to 58.6 deg. A 0.25 pF MIM from each output to VSS brings it to 67.8 deg or more.
+
+Comparator bench decided small inputs at random
+-----------------------------------------------
+
+The comparator bench at first decided inputs below 1 mV at random. The default reltol allows
+about 1 mV of error at VDD/2, so the bench runs at ``reltol=1e-6`` and ``vntol=1e-8``.

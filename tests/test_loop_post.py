@@ -40,8 +40,13 @@ def write_loop(path, dm, cm):
             handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
 
 
+def write_manifest(folder, names=("p1", "p2")):
+    (folder / "run.log").write_text("Circuit: loop bench\nloop networks: " + " ".join(names) + "\nnetwork swept\n")
+
+
 def test_two_pole_known_answer(tmp_path):
     print("two-pole loop, margin against a hand calculation")
+    write_manifest(tmp_path)
     write_loop(tmp_path / "loop_p1.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     figures = loop_post.summarize(str(tmp_path))
@@ -57,6 +62,7 @@ def test_two_pole_known_answer(tmp_path):
 
 def test_factor_two_in_gain_moves_margin(tmp_path):
     print("doubling the loop gain must lower the margin well past the tolerance")
+    write_manifest(tmp_path)
     write_loop(tmp_path / "loop_p1.dat", two_pole(2000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     write_loop(tmp_path / "loop_p2.dat", two_pole(2000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     figures = loop_post.summarize(str(tmp_path))
@@ -67,6 +73,7 @@ def test_factor_two_in_gain_moves_margin(tmp_path):
 @pytest.mark.parametrize("order", ["p1_worse", "p2_worse"])
 def test_smaller_margin_of_two_networks(tmp_path, order):
     print(f"worst network picked, {order}")
+    write_manifest(tmp_path)
     good = two_pole(1000, 1e3, 10e6)
     poor = two_pole(1000, 1e3, 1e6)
     cm_good = two_pole(300, 10e3, 10e6)
@@ -84,6 +91,7 @@ def test_smaller_margin_of_two_networks(tmp_path, order):
 
 def test_positive_feedback_is_refused(tmp_path):
     print("a loop whose sign is flipped must fail")
+    write_manifest(tmp_path)
     write_loop(tmp_path / "loop_p1.dat", -two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     with pytest.raises(loop_post.LoopDataError, match="not negative feedback"):
@@ -92,6 +100,7 @@ def test_positive_feedback_is_refused(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     print("a missing network file must fail")
+    write_manifest(tmp_path)
     write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     with pytest.raises(loop_post.LoopDataError, match="missing"):
         loop_post.summarize(str(tmp_path))
@@ -99,6 +108,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     print("a garbled file must fail")
+    write_manifest(tmp_path)
     write_loop(tmp_path / "loop_p1.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     text = (tmp_path / "loop_p2.dat").read_text().splitlines()
@@ -113,6 +123,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_command_line(tmp_path):
     print("the script prints the figures, and fails clearly on an empty folder")
+    write_manifest(tmp_path)
     write_loop(tmp_path / "loop_p1.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -125,3 +136,51 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
     assert done.returncode != 0
     assert "missing" in done.stderr
+
+
+@pytest.mark.parametrize("worst", range(4))
+def test_worst_of_four_networks(tmp_path, worst):
+    print(f"four phase and chop networks, worst differential in network {worst}, worst common mode in network {3 - worst}")
+    names = ("p1_ch1", "p1_ch0", "p2_ch1", "p2_ch0")
+    write_manifest(tmp_path, names)
+    poles = [4e6, 6e6, 8e6, 10e6]
+    poles[worst] = 1e6
+    cm_poles = [3e6, 5e6, 7e6, 9e6]
+    cm_poles[3 - worst] = 0.8e6
+    for name, pole, cm_pole in zip(names, poles, cm_poles):
+        write_loop(tmp_path / f"loop_{name}.dat", two_pole(1000, 1e3, pole), two_pole(300, 10e3, cm_pole))
+    figures = loop_post.summarize(str(tmp_path))
+    assert figures["pm_deg"] == pytest.approx(hand_margin(1000, 1e3, 1e6)[0], abs=0.3)
+    assert figures["cm_pm_deg"] == pytest.approx(hand_margin(300, 10e3, 0.8e6)[0], abs=0.3)
+    assert figures[f"dm_pm_{names[worst]}_deg"] == figures["pm_deg"]
+    assert figures[f"cm_pm_{names[3 - worst]}_deg"] == figures["cm_pm_deg"]
+
+
+def test_network_missing_from_four_fails(tmp_path):
+    print("a network that the log announces but whose file is absent must fail")
+    names = ("p1_ch1", "p1_ch0", "p2_ch1", "p2_ch0")
+    write_manifest(tmp_path, names)
+    for name in names[:3]:
+        write_loop(tmp_path / f"loop_{name}.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    with pytest.raises(loop_post.LoopDataError, match="loop_p2_ch0.dat: loop-gain file is missing"):
+        loop_post.summarize(str(tmp_path))
+
+
+def test_missing_or_garbled_manifest_fails(tmp_path):
+    print("no log, no network line, an empty or a doubled list must fail")
+    write_loop(tmp_path / "loop_p1.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    with pytest.raises(loop_post.LoopDataError, match="bench log is missing"):
+        loop_post.summarize(str(tmp_path))
+    (tmp_path / "run.log").write_text("Circuit: loop bench\n")
+    with pytest.raises(loop_post.LoopDataError, match="found 0"):
+        loop_post.summarize(str(tmp_path))
+    write_manifest(tmp_path, ())
+    with pytest.raises(loop_post.LoopDataError, match="names no network"):
+        loop_post.summarize(str(tmp_path))
+    write_manifest(tmp_path, ("p1", "p1"))
+    with pytest.raises(loop_post.LoopDataError, match="named twice"):
+        loop_post.summarize(str(tmp_path))
+    write_manifest(tmp_path, ("p1", "../p2"))
+    with pytest.raises(loop_post.LoopDataError, match="not a network name"):
+        loop_post.summarize(str(tmp_path))
