@@ -8,17 +8,18 @@ CORNER ?= tt
 .PHONY: sim unit test signoff bench lock clean
 
 # whole modulator at typical, +25 mV at common mode VBAT - 0.1 V
-sim:
+sim: layout
 	signoff sim signoff/drum_gauge.toml modulator --corner tt
 
 # one bench at one corner, e.g. make bench BENCH=offset CORNER=ss_cold
-bench:
+bench: layout
 	signoff sim signoff/drum_gauge.toml $(BENCH) --corner $(CORNER)
 
-unit:
+# the offset bench's own test simulates the drawn front end
+unit: layout
 	$(PYTHON) tests/run_unit.py
 
-signoff:
+signoff: layout
 	@for config in $(SIGNED); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -57,6 +58,3 @@ crossed: layout
 .PHONY: layout-png
 layout-png: layout
 	klayout -zz -rd gds=build/layout/front_end.gds -rd png=doc/front_end_layout.png -r layout/front_end_png.py
-
-# the front end's sign-off reads the GDS that layout writes
-signoff: layout

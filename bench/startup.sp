@@ -1,21 +1,26 @@
 drum-gauge start-up on a 1 us supply ramp
 .csparam vdd_final = {vdd}
 
+* VBAT and the shunt come up first, as a battery is there before the core supply, so every
+* level shifter's latch starts from its power-up state. Times count from the VDD ramp at t0.
+.param t0=2u
+.csparam t0 = {t0}
+
 * supplies
-VSRC vsrc 0 pwl(0 0 1u {vdd})
+VSRC vsrc 0 pwl(0 0 {t0} 0 {t0 + 1u} {vdd})
 RSRC vsrc vdd 1
-VBSRC vbsrc 0 {vbat}
+VBSRC vbsrc 0 pwl(0 0 1u {vbat})
 RBSRC vbsrc vbat 1
 
-* shunt at zero input, common mode VBAT/2, through 10 ohm with 100 nF across
-VSHP shunt_p 0 {vbat/2}
-VSHN shunt_n 0 {vbat/2}
+* shunt at zero input, common mode VBAT/2 and rising with VBAT, through 10 ohm with 100 nF across
+VSHP shunt_p 0 pwl(0 0 1u {vbat/2})
+VSHN shunt_n 0 pwl(0 0 1u {vbat/2})
 RSHP shunt_p vshp 10
 RSHN shunt_n vshn 10
 CSHUNT vshp vshn 100n
 
 * clock through 50 ohm, 2 ns edges
-VCLK clks 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
+VCLK clks 0 pulse(0 {vdd} {t0 + 500n} 2n 2n 498n 1u)
 RCLK clks clk 50
 
 * reference through 50 ohm, trim word 32
@@ -39,7 +44,7 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 
 .save v(xdut.xbias.nr) v(xdut.ready) v(xdut.o1p) v(xdut.o1n) v(xdut.out2p) v(xdut.out2n) v(xdut.vcmo)
 + v(xdut.dph) v(xdut.dnh)
-.tran 1n 20u 0 20n
+.tran 1n {t0 + 20u} 0 20n
 .control
 run
 
@@ -49,12 +54,12 @@ let ib = v(xdut.xbias.nr)
 let ifinal = ib[length(ib) - 1]
 let err = abs(ib - ifinal) - 0.05 * abs(ifinal)
 meas tran tbias when err=0 cross=last
-let bias_us = tbias * 1e6
+let bias_us = (tbias - t0) * 1e6
 
 * READY
 let half = vdd_final / 2
 meas tran tready when v(xdut.ready)=half rise=last
-let ready_us = tready * 1e6
+let ready_us = (tready - t0) * 1e6
 
 * sample each output common mode at the end of every half period
 let nsample = 40
@@ -64,7 +69,7 @@ let ref = vector(nsample)
 let ts = vector(nsample)
 let k = 0
 while k < nsample
-  let tk = (k + 1) * 0.5u - 5n
+  let tk = t0 + (k + 1) * 0.5u - 5n
   meas tran c1 find v(xdut.o1p) at=$&tk
   meas tran c2 find v(xdut.o1n) at=$&tk
   meas tran c3 find v(xdut.out2p) at=$&tk
@@ -73,7 +78,7 @@ while k < nsample
   let cm1[k] = (c1 + c2) / 2
   let cm2[k] = (c3 + c4) / 2
   let ref[k] = c5
-  let ts[k] = tk
+  let ts[k] = tk - t0
   let k = k + 1
 end
 
@@ -129,8 +134,12 @@ echo "ready_us = $&ready_us"
 
 * both gates of one DAC capacitor above 0.5 V, from the supply ramp through every strobe
 let both = (v(xdut.dph) gt 0.5) * (v(xdut.dnh) gt 0.5)
-meas tran overlap integ both from=0 to=20u
-let dac_overlap_ns = overlap * 1e9
+let tend = t0 + 20u
+meas tran overlap integ both from=0 to=$&tend
+meas tran overlap_vdd integ both from=$&t0 to=$&tend
+let before_vdd_ns = (overlap - overlap_vdd) * 1e9
+echo "dac_overlap_before_vdd_ns = $&before_vdd_ns"
+let dac_overlap_ns = overlap_vdd * 1e9
 echo "dac_overlap_ns = $&dac_overlap_ns"
 .endc
 .end

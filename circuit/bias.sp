@@ -73,9 +73,10 @@ XRI18 E4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40
 * Low-value dividers of the same ratios take over until READY and then turn off.
 * They let go a few hundred ns after READY, so the first phase 2 after READY,
 * which kicks the OTA outputs while the clamps are still opening, still finds
-* stiff references. LATEW trips later than DB through its weak pull-down. A
-* transmission gate opens first and the divider ends a few gate delays later,
-* because an end left on alone for even a nanosecond drags VCMO or VCMI away.
+* stiff references. LATEW trips later than DB through its weak pull-down. The
+* switch to each reference opens first and the divider ends a few gate delays
+* later, because an end left on alone for even a nanosecond drags VCMO or VCMI
+* away.
 
 * release timing
 XMJ1P LATEW D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -91,21 +92,27 @@ XMJ5N L4 LATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMJ6P L5 L4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMJ6N L5 L4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* transmission gates from the low-value dividers, opened before their ends
-XMTON MO LATEB VCMO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOP MO L1 VCMO VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* switches from the low-value dividers, opened before the divider ends
+* A thin TG at VCMO is off at ss_cold (VDD 1.62 V, -40 C). The VCMO switch is an
+* lvt PMOS with its well on VCMO, which keeps 0.24 V of overdrive there.
+XMTOP MO L1 VCMO VCMO sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 kohm at ss_cold against the OTA clamps' few uA
 XMTIN MI LATEB VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTIP MI L1 VCMI VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VCMO divider, 2 kohm
-XMVP VT L5 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 50 ohm
-XMVN VB L4 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 50 ohm
-XRV1 VT MO VSS sky130_fd_pr__res_high_po w=4 l=12 $ VCMO = 1/2
-XRV2 MO VB VSS sky130_fd_pr__res_high_po w=4 l=12
+* VCMO divider, 4 kohm
+* Only the top end opens, so MO then sits at VSS and the lvt switch stays off
+* with its drain below its well. A floating MO would leak up to VDD, and the
+* lvt switch would then leak into VCMO. XMVN stays on and balances the drop of
+* XMVP, so the tap is within 3 mV of VDD/2 at every corner. XMVP has L = 0.25,
+* since at L = 0.15 it leaks 44 nA/um at ff_hot, all of it through the divider.
+XMVP VT L5 VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.25 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 19 to 28 ohm
+XMVN VB VDD VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 23 to 26 ohm
+XRV1 VT MO VSS sky130_fd_pr__res_high_po w=4 l=24 $ VCMO = 1/2
+XRV2 MO VB VSS sky130_fd_pr__res_high_po w=4 l=24
 
-* VCMI divider, 18 units of 0.3 kohm
-XMWP WT L5 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMWN WB L4 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* VCMI divider, 18 units of 0.5 kohm
+XMWP WT L5 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMWN WB L4 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ drops 5/13 of XMWP's, so VCMI stays at 5/18
 XRW1 WT F1 VSS sky130_fd_pr__res_high_po w=2 l=2
 XRW2 F1 F2 VSS sky130_fd_pr__res_high_po w=2 l=2
 XRW3 F2 F3 VSS sky130_fd_pr__res_high_po w=2 l=2
