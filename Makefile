@@ -48,7 +48,7 @@ layout:
 	@test -s build/layout/front_end.gds || { echo "layout: no GDS written"; exit 1; }
 	@echo "layout: build/layout/front_end.gds"
 
-# each block's shortest bench at the crossed corners, outside CI (about 20 minutes on 2 cores)
+# each block's shortest bench at the crossed corners, outside CI (about 11 minutes on 2 cores)
 .PHONY: crossed
 crossed: layout
 	@signoff run crossed/crossed.toml -j 2 --out build/crossed; status=$$?; \

@@ -71,9 +71,9 @@ CWHBHB hbhb 0 40f
 CWCDH chdh 0 30f
 CWCDHB chdhb 0 30f
 
-* The step limit and the damped trapezoidal rule are those of the offset and modulator decks,
-* where a slip spoils the figures.
-.options klu xmu=0.45
+* The step limit, the damped trapezoidal rule and trtol are those of the offset and modulator
+* decks, where a slip spoils the figures.
+.options klu xmu=0.45 trtol=20
 .tran 10n 302.5u 0 50n
 .save v(clk) v(ready) v(ch) v(ha) v(hb)
 

@@ -77,8 +77,10 @@ XCLOADN out1n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=3
 .include circuit/wires.sp
 
 * Trapezoidal integration rings on the extracted front end at ss_cold and scatters the
-* per-cycle charge by several uV. A little damping removes it and runs faster.
-.options klu xmu=0.45
+* per-cycle charge by several uV. A little damping removes it and runs faster. trtol = 20
+* lets the step grow between edges and halves the time points; the zero-input slope then
+* settles as fast and the offsets stay within 150 uV with room to spare.
+.options klu xmu=0.45 trtol=20
 .save v(out1p) v(out1n) v(vshp) v(vshn)
 
 .control

@@ -43,7 +43,7 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 .include circuit/drum_gauge.sp
 
 .save v(xdut.xbias.nr) v(xdut.ready) v(xdut.o1p) v(xdut.o1n) v(xdut.out2p) v(xdut.out2n) v(xdut.vcmo)
-+ v(xdut.dph) v(xdut.dnh)
++ v(xdut.dph) v(xdut.dnh) i(vbsrc)
 .tran 1n {t0 + 20u} 0 20n
 .control
 run
@@ -141,5 +141,11 @@ let before_vdd_ns = (overlap - overlap_vdd) * 1e9
 echo "dac_overlap_before_vdd_ns = $&before_vdd_ns"
 let dac_overlap_ns = overlap_vdd * 1e9
 echo "dac_overlap_ns = $&dac_overlap_ns"
+
+* current drawn from VBAT while VDD is still at 0 V, over the last 0.5 us before the VDD ramp
+let tfrom = t0 - 0.5u
+meas tran ivbat_off avg i(vbsrc) from=$&tfrom to=$&t0
+let vbat_off_ua = -ivbat_off * 1e6
+echo "vbat_off_ua = $&vbat_off_ua"
 .endc
 .end

@@ -12,10 +12,18 @@ XMN2 Y INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 
 * cross-coupled loads
 * L = 2 um limits the pull-up to 80 uA at VBAT 5.0 V against 320 uA of pull-down at VDD 1.62 V (ss, -40 C).
-* XMP1 is wider than XMP2 to break the latch's symmetry while VBAT comes up with VDD at 0 V,
-* which otherwise stalls the transient solver.
+* With VDD at 0 V neither pull-down is driven. X is pulled up four times harder than Y, and
+* XMP2 has the same gate area as XMP1, so that a fast VBAT ramp couples X and Y up alike and the
+* currents decide: the latch powers up with X high and OUT low at every corner.
 XMP1 X Y VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2 Y X VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP2 Y X VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of XMP1's current, same gate area
+
+* keepers: they hold the low node at VSS while VDD is off, so X and Y stay at the rails and the
+* output drivers draw no current from VBAT (a floating low node sat at mid-rail and drew 50 to
+* 500 uA a shifter). XMK2 is four times XMK1 for the same power-up state; both are off while their
+* node is pulled down, so they slow only the rising edge of Y.
+XMK1 X Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, same gate area as XMK2
+XMK2 Y X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * output drivers
 * edges near 1 ns into 100 fF at VBAT 3.0 V

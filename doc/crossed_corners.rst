@@ -6,7 +6,7 @@ and a high supply. The operating ranges allow other crossings, and some of them 
 one block or another: a level shifter is weakest with VDD at 1.62 V and VBAT at 5.0 V, a switch
 on a mid-rail node is weakest when hot at slow process, and a latch or a gap between phases can
 race at fast process and cold. Each block's shortest bench is therefore run once at every such
-crossing. The run takes about 20 minutes on two cores and stays outside CI.
+crossing. The run took 10.5 minutes (20.5 CPU minutes) on two cores on 2026-12-20 and stays outside CI.
 
 Running it
 ----------
@@ -116,8 +116,10 @@ allows about 1 mV of error at VDD/2 and then decides inputs below 1 mV at random
 Results
 -------
 
-The table below was made on 2026-12-20 by ``make crossed`` on the schematic of every block,
-with the circuit as it stood that day. Missed rows are marked.
+The table below was made on 2026-12-20 by ``make crossed`` (``signoff run
+crossed/crossed.toml``, verdict SIGNOFF PASS) on the schematic of every block and the extracted
+front end, with the circuit as it stands in this release, and converted from
+``build/crossed/spec/table.md`` by ``crossed/table_rst.py``. Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -134,27 +136,27 @@ with the circuit as it stood that day. Missed rows are marked.
      - fs
    * - bias
      - startup_zero
-     - bias_us
+     - bias current settled from the zero-current state
      - ≤ 5 us
-     - 0.309
-     - 0.354
-     - 0.275
-     - 0.217
+     - 0.3285
+     - 0.35391
+     - 0.27459
+     - 0.21661
      -
      -
    * - bias
      - startup_zero
-     - ready_us
+     - READY from the zero-current state
      - ≤ 5 us
-     - 0.749
-     - 1.2
-     - 0.942
-     - 1.25
+     - 0.74864
+     - 1.196
+     - 0.94179
+     - 1.2473
      -
      -
    * - bias
      - startup_slow
-     - bias_us
+     - bias current settled after a 1 ms ramp
      - ≤ 5 us
      - 0
      - 0
@@ -164,7 +166,7 @@ with the circuit as it stood that day. Missed rows are marked.
      -
    * - bias
      - startup_slow
-     - ready_us
+     - READY after a 1 ms ramp
      - ≤ 5 us
      - 0
      - 0
@@ -174,117 +176,117 @@ with the circuit as it stood that day. Missed rows are marked.
      -
    * - clock_gen
      - clock_gen
-     - gap_margin_ns
+     - gap after phase 1 less the HV chopper delay
      - ≥ 5 ns
-     - 22.3
-     - 42.1
-     - 30.8
-     - 23.3
-     - 22.5
-     - 30.6
+     - 16.087
+     - 35.392
+     - 22.825
+     - 20.182
+     - 17.212
+     - 25.689
    * - clock_gen
      - clock_gen
-     - chop_lag_ns
+     - chop_out trailing chop_in
      - ≥ 3 ns
-     - 7.37
-     - 10.3
-     - 8.44
-     - 7.1
-     - 7.06
-     - 7.21
+     - 7.365
+     - 10.252
+     - 8.423
+     - 7.179
+     - 7.07
+     - 7.265
    * - clock_gen
      - clock_gen
-     - gap2_ns
+     - gap after phase 2
      - ≥ 10 ns
-     - 19.1
-     - 31.2
-     - 25.6
-     - -467 (missed)
-     - 19.6
-     - 23.3
+     - 19.184
+     - 31.149
+     - 25.669
+     - 18.118
+     - 19.649
+     - 23.363
    * - level_shifter
      - level_shifter
-     - delay_ns
+     - delay, worst VDD and VBAT pair
      - ≤ 20 ns
-     - 3.7
-     - 3.43
-     - 4.53
-     - 2.83
-     - 3.46
-     - 3.82
+     - 6.1294
+     - 6.274
+     - 8.1189
+     - 4.7508
+     - 6.1191
+     - 6.5858
    * - sampler
      - tg_ron
-     - ron_kohm
+     - HV gate on-resistance at 1.5 V, VBAT 3.0 V
      - ≤ 2 kohm
-     - 0.504
-     - 0.433
-     - 0.576
-     - 0.34
-     - 0.428
-     - 0.494
+     - 0.50394
+     - 0.43283
+     - 0.57554
+     - 0.33961
+     - 0.42805
+     - 0.49408
    * - sampler
      - sampler_stress
-     - plate_max_v
+     - core-side plate stress
      - ≤ 1.98 V
-     - 0.864
-     - 0.631
-     - 0.72
-     - 0.849
+     - 0.82559
+     - 0.63094
+     - 0.71988
+     - 0.8154
      -
      -
    * - integrator switches
      - switches
-     - ron_max_kohm
+     - largest on-resistance
      - ≤ 1 kohm
-     - 0.573
-     - 0.879
-     - 1.09 (missed)
-     - 0.27
-     - 0.466
-     - 0.534
+     - 0.57302
+     - 0.65467
+     - 0.80841
+     - 0.23032
+     - 0.37147
+     - 0.44426
    * - ota1
      - ota1_loop
-     - pm_deg
+     - differential phase margin, real load
      - ≥ 60 deg
-     - 95
-     - 97.2
-     - 98.8
-     - 92.8
+     - 95.04
+     - 97.54
+     - 97.07
+     - 92.76
      -
      -
    * - ota1
      - ota1_loop
-     - cm_pm_deg
+     - common-mode phase margin, real load
      - ≥ 60 deg
-     - 76.2
-     - 81.3
-     - 88.8
-     - 71.5
+     - 70.71
+     - 77.05
+     - 85.78
+     - 65.28
      -
      -
    * - ota2
      - ota2_loop
-     - pm_deg
+     - differential phase margin, real load
      - ≥ 60 deg
-     - 90.4
-     - 90.6
-     - 91.5
-     - 89.6
+     - 90.13
+     - 90.3
+     - 90.89
+     - 89.57
      -
      -
    * - ota2
      - ota2_loop
-     - cm_pm_deg
+     - common-mode phase margin, real load
      - ≥ 60 deg
-     - 58.2 (missed)
-     - 59.6 (missed)
-     - 60.8
-     - 57.8 (missed)
+     - 68.28
+     - 69.15
+     - 69.71
+     - 68.03
      -
      -
    * - comparator
      - comparator
-     - wrong_decisions
+     - wrong decisions at inputs of 1 mV and more
      - ≤ 0
      - 0
      - 0
@@ -294,43 +296,39 @@ with the circuit as it stood that day. Missed rows are marked.
      - 0
    * - comparator
      - comparator
-     - p1_margin_ns
+     - decision settled before P1 rises
      - ≥ 0 ns
-     - 12
-     - 26.7
-     - 18.9
-     - 16
-     - 16.3
-     - 19.1
+     - 6.22
+     - 20.835
+     - 13.318
+     - 11.329
+     - 10.656
+     - 14.713
    * - comparator
      - comparator
-     - bs_delay_ns
+     - BS after CLK rises
      - ≤ 50 ns
-     - 11.4
-     - 5.47
-     - 8.41
-     - 2.76
-     - 4.1
-     - 5.31
+     - 11.427
+     - 5.4597
+     - 8.4376
+     - 2.7658
+     - 4.1016
+     - 5.3107
 
 Misses
 ------
 
-The figures below are those of the run above.
+The run above misses nothing. An earlier run on the same day, before the fixes below, missed
+three rows, and each fix is in the design:
 
-- clock_gen, gap after phase 2 at ff_cold reads -467.3 ns. The waveform of the same bench at
-  ff_cold shows P2 falling within 0.5 ns of CLK crossing VDD/2 and P1 rising 18.0 ns later in
-  every cycle, so the gap itself is met and the figure is wrong. The bench searches for the falling
-  edge of P2 only from the moment CLK crosses VDD/2, on the 0.5 ns grid of ``option interp``,
-  which is the likely reason it misses an edge this close. Its search must start before the
-  clock edge.
-- The integrator switches reach 1.086 kohm at ss_hot: integrator2's input switch (1.086 kohm),
-  its shorting switch (1.076 kohm) and the DAC switches (1.012 kohm), all g5v0d10v5 NMOS with
-  6 um gates at VBAT 3.0 V. Mobility falls when hot at slow process. These switches need a
-  wider gate.
-- ota2's common-mode loop has 58.2, 59.6 and 57.8 deg of phase margin at ss_cold_vbat5,
-  ff_hot_vdd162 and ff_cold, all in the phase-1 network. It also misses at the sign-off corners
-  (58.6 deg at tt and 57.3 deg at ss_cold, 60.3 deg at ff_hot). In phase 1 the second
-  integrator's feedback capacitor sees only the small capacitance of INP2 to ground, so the
-  outputs carry almost no common-mode load and the common-mode loop crosses over between 68 and
-  103 MHz.
+- clock_gen, gap after phase 2 at ff_cold read -467.3 ns while the waveform showed an 18.0 ns
+  gap: the bench searched for the falling edge of P2 only from the moment CLK crossed VDD/2 and
+  missed an edge that close. Its search now starts 10 ns before the clock edge (18.1 ns at
+  ff_cold).
+- The integrator switches reached 1.086 kohm at ss_hot (g5v0d10v5 NMOS with 6 um gates at VBAT
+  3.0 V, mobility falling when hot at slow process). They are now 8 um (0.81 kohm), and the
+  sign-off configuration keeps that crossing as the row ``switch_on_resistance_hot`` at the slow
+  corner with temp = 85.
+- ota2's common-mode loop had 57.8 to 59.6 deg of phase margin at ss_cold_vbat5, ff_hot_vdd162
+  and ff_cold, in the phase-1 network, where the outputs carry almost no common-mode load. A
+  0.25 pF MIM from each output to VSS brings it to 68.0 deg or more.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and reviewed a second
 time later for the cases R13 to R16. The first landed circuit was then read with its netlists and
-waveforms for the cases L1 to L6, each block was run at the crossed corners (X1 to X3), and two
+waveforms for the cases L1 to L7, each block was run at the crossed corners (X1 to X3), and two
 faults were planted (F1, F2). Each row names the failing case, how bad it is, the fix taken into
 the design, and the bench or run that now covers it. "Not built yet" marks a part that does not
 exist in this release; its row stands in ``signoff/pending``.
@@ -175,6 +175,16 @@ exist in this release; its row stands in ``signoff/pending``.
      - The comparator's outputs are both low while the latch is unresolved, each waits for the
        other to fall, and clock_gen's DAC phases are AND-OR gates held low until READY.
      - ``dac_phases`` (row ``dac_exclusive``) and ``startup`` (row ``dac_exclusive_startup``).
+   * - L7
+     - With VBAT up 1 us before VDD, each level shifter's low node floats: its output driver
+       draws 50 to 500 uA from VBAT with the core off, and at ff_hot both DPH and DNH start high
+       and join VREFP to VREFN.
+     - Battery drain with the core off; reference current during power-up
+     - HV NMOS keepers on both latch nodes, and a second pull-up of equal gate area at a quarter
+       of the current, so the latch powers up at the rails with OUT low. A 0.14 ns overlap at
+       READY remains at ff_hot, because READY is not synchronised to CLK.
+     - ``startup`` (rows ``vbat_current_vdd_off`` and ``dac_exclusive_startup``, the second
+       open in ``signoff/pending``).
    * - X1
      - At slow process and 85 C with VDD 1.62 V and VBAT 3.0 V, the integrators' g5v0d10v5
        switches reached 1.086 kohm against 1 kohm.

@@ -267,3 +267,43 @@ Comparator bench decided small inputs at random
 
 The comparator bench at first decided inputs below 1 mV at random. The default reltol allows
 about 1 mV of error at VDD/2, so the bench runs at ``reltol=1e-6`` and ``vntol=1e-8``.
+
+VCMO low at READY at ss_cold
+----------------------------
+
+With VBAT up first and VDD ramped 1 us later (``startup`` bench), VCMO sat 20 mV below VDD/2 at
+READY at ss_cold, so ota1_cmfb_startup missed. The thin transmission gate from the low-value
+divider to VCMO is nearly off at mid-rail at VDD 1.62 V and -40 C (about 50 kohm), and the two
+ends of the divider had unequal switches. A first fix that equalised the ends still left VCMO
+12 to 14 mV low, because the OTA clamps draw 2.6 uA through that gate. The gate is now one lvt
+PMOS (12/0.35 um) with its well on VCMO, about 2 kohm at ss_cold, and the divider is 4 kohm.
+Opening both ends of the divider after READY let MO float up to VDD, and the lvt switch then
+leaked into VCMO, so only the top end opens and MO falls to VSS, which keeps the switch off. At
+L = 0.15 um the 240 um top switch leaked 6 uA at ff_hot through the divider; it is now
+L = 0.25 um. The VCMI divider tap stood 8.7 mV high at ff_hot from unequal end switches, which
+were resized (40 and 24 um). Both CMFB start-ups are then within 2.5 us at every corner
+(``startup`` bench at tt, ss_cold and ff_hot, schematic).
+
+Level shifters drawing current from VBAT with VDD off
+----------------------------------------------------
+
+The start-up deck first ramped VDD and VBAT together. Ramping VBAT 1 us before VDD, as a
+battery is there before the core supply, showed both DAC reference switches of a capacitor on
+for 45, 97 and 1231 ns before VDD starts at tt, ss_cold and ff_hot, and for 27.5, 0 and 333 ns
+after (``startup`` bench). With VDD at 0 V neither pull-down of a level shifter is driven, and a
+run of one shifter on its DAC load showed why: the wider pull-up's larger gate couples the other
+node up with a fast VBAT ramp, so the latch could come up either way, and its low node was
+driven by nothing. That node settled at mid-rail, the output driver conducted from VBAT to VSS,
+and each shifter drew 50 to 500 uA from VBAT while the core was off (the shifter alone at seven
+corners, VBAT ramps of 1 us and 100 us). Two HV NMOS keepers now hold the low node at VSS, and
+the second pull-up has the same gate area as the first at a quarter of its current, so the latch
+comes up with OUT low at every corner. VBAT then draws 0.002, 0.000 and 0.009 uA with VDD off at
+tt, ss_cold and ff_hot (row ``vbat_current_vdd_off``), the DAC switches no longer start on
+together, and the shifter delay rose from 3.6 to 6.3 ns against 20 ns (rising edge of the
+second node, through the weaker pull-up). The run of one shifter at ss_cold with a 100 us ramp
+first showed the wrong state; with 20 ns time steps instead of 0.5 us it came up right, so the
+solver's step, not the circuit, had flipped it.
+
+At ff_hot one overlap of 0.14 ns remains at READY: READY rises at any point of the clock period,
+DNH pulsed high for 2 ns and DPH rose as it fell, both gates crossing at 1.2 V. READY is not
+synchronised to CLK, and the row ``dac_exclusive_startup`` stays open with that figure.

@@ -400,13 +400,15 @@ set shifter {
     MN1 nfet_g5v0d10v5 4 0.5 10 X IN VSS VSS
     MN2 nfet_g5v0d10v5 4 0.5 15 Y INB VSS VSS
     MP1 pfet_g5v0d10v5 0.84 2 21.5 X Y VBAT VBAT
-    MP2 pfet_g5v0d10v5 0.42 2 28.5 Y X VBAT VBAT
-    MPO pfet_g5v0d10v5 4 0.5 35 OUT X VBAT VBAT
-    MNO nfet_g5v0d10v5 2 0.5 40 OUT X VSS VSS
-    MPB pfet_g5v0d10v5 4 0.5 45.5 OUTB Y VBAT VBAT
-    MNB nfet_g5v0d10v5 2 0.5 50.5 OUTB Y VSS VSS
+    MP2 pfet_g5v0d10v5 0.42 4 30.5 Y X VBAT VBAT
+    MPO pfet_g5v0d10v5 4 0.5 38.5 OUT X VBAT VBAT
+    MNO nfet_g5v0d10v5 2 0.5 43.5 OUT X VSS VSS
+    MPB pfet_g5v0d10v5 4 0.5 49 OUTB Y VBAT VBAT
+    MNB nfet_g5v0d10v5 2 0.5 54 OUTB Y VSS VSS
+    MK1 nfet_g5v0d10v5 0.42 1 59 X Y VSS VSS
+    MK2 nfet_g5v0d10v5 0.84 0.5 64 Y X VSS VSS
 }
-set links {X 17.8 Y 32.1 INB 6.75}
+set links {X 17.8 Y 35.3 INB 6.75}
 set supplies {VSS VBAT VDD}
 set s 0
 foreach {input out outb} {HA HAH HAHB HB HBH HBHB CHD CHDH CHDHB} {
