@@ -10,7 +10,9 @@ drum-gauge input offset from net charge
 .param vplant=0 vstep=0.15m calibrate=0 cmsel=0
 .param cm={cmsel < 0.5 ? 0 : cmsel < 1.5 ? vbat/2 : cmsel < 2.5 ? 1.8 : vbat}
 .param steps={cmsel < 0.5 ? 1 : calibrate}
-.param plus_at={calibrate > 0.5 ? 8.5u : 24.5u}
+* The gain-only steps start in the middle of phase 2: a step on the clock edge at 8.5 us made
+* the solver take 17,854 steps within 10 ns of the next edge at ff_hot with the common mode at VBAT.
+.param plus_at={calibrate > 0.5 ? 8.25u : 24.5u}
 .csparam calibrate_all = {calibrate}
 
 * supplies, core ramped from 0 V

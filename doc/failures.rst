@@ -307,3 +307,36 @@ solver's step, not the circuit, had flipped it.
 At ff_hot one overlap of 0.14 ns remains at READY: READY rises at any point of the clock period,
 DNH pulsed high for 2 ns and DPH rose as it fell, both gates crossing at 1.2 V. READY is not
 synchronised to CLK, and the row ``dac_exclusive_startup`` stays open with that figure.
+
+Run time over its budget
+------------------------
+
+``.ci/run`` on a clean clone took 31.4 minutes and 204.8 CPU minutes on 8 cores on 2026-12-20,
+with the extracted front end, the chopper-slip row (18 runs of 300 cycles) and the other new
+benches in it. On the same machine the landed whole-modulator run took 7.67 CPU minutes alone,
+so the machine is of the fast kind, and the budget there is about 100 CPU minutes. The longest
+decks spent about 240 time points a cycle, most of them on edges, at five to six Newton
+iterations a point; neither KLU against the default solver, nor the damping, nor a longer step
+limit changed that, and Gear integration took 40% longer. ``trtol=20`` in the offset,
+chopper-slip and whole-modulator decks halved the time points: a chopper-slip run at ff_hot went
+from 192 to 106 CPU seconds with the toggle delay within 0.03 ns, the whole modulator at tt from
+9.97 to 6.62 CPU minutes with its error 0.09% against 0.05% of full scale, and the offset runs
+by a third, with the known-offset test still reading 100 uV within 5 uV. That run of ``.ci/run``
+took 148.9 CPU minutes. Three further attempts:
+
+- The three gain-spread runs took 23 CPU minutes, 13.8 of them at ff_hot, where the run at
+  common mode VBAT spent 17,854 time points within 10 ns of the clock edge at 9 us, the first
+  edge after the +0.5 mV step that the deck applied on the clock edge at 8.5 us. With the step
+  in the middle of phase 2 (8.25 us) the three runs took 11.1 CPU minutes and gave 0.034% at
+  ss_cold and 0.007% at ff_hot. This is in the deck.
+- ``reltol=3e-4`` in place of 1e-4 for the gain-spread runs gave 0.10 to 0.45% against 0.1%, the
+  solver's noise again, so they keep 1e-4.
+- The damped trapezoidal rule in place of Gear integration in the settling bench took 3.8 in
+  place of 9.2 CPU minutes, but the settling time moved from 206 to 280 ns at tt and from 301 to
+  338 ns at ss_cold, which is the numerical ringing that Gear integration was chosen to remove,
+  so the bench keeps Gear. ``trtol=50`` in the chopper-slip deck took more CPU time than 20.
+Of the four offset samples run both ways (tt and ss_cold, samples 1 and 2), three agreed within
+4 uV. At tt sample 2 the default ``trtol`` gave 60.7 uV, with the zero-input slope still rising
+over the first ten cycles and 6.3 uV between the halves of the window, where ``trtol=20`` gave
+12.0 uV with the slope flat from the second cycle. The cause of that one difference is not
+found; both are within the 150 uV row.

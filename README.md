@@ -20,42 +20,62 @@ mismatch. The bitstream leaves on one pin, and the reading is the bitstream mean
 
 ## Results
 
-Every figure below is a transistor-level schematic simulation in ngspice 45 with junction areas
-and the estimated wire loads of `circuit/wires.sp`. None is from an extracted layout yet, and
-the model, decimator and trim do not exist yet. The run that made each figure is named in the
-last column.
+Every figure below is a transistor-level simulation in ngspice 45 from the clean-clone CI run
+of 2026-12-20 described under Run times (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF
+OPEN, its one open row on the pending list). The front end (sampler, HA, HB and CHD level
+shifters, chop_in and chop_out) is drawn, and every bench whose deck holds it simulates its
+Magic extraction with coupling capacitance: `offset`, `modulator`, `linearity`, `input_cm`,
+`startup`, `ota1_loop`, `ota1_settling` and `dac_phases`. Those figures are marked extracted;
+the other blocks in them, and every other bench, are schematic with junction areas and the
+estimated wire loads of `circuit/wires.sp`. The model, decimator and trim do not exist yet.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Run |
+| Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.055% | 0.055% | 0.018% | `modulator`, schematic |
-| Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.24% | | | `linearity`, schematic |
-| Power, VDD and VBAT | 1.1 mW | 0.485 mW | | | `modulator`, schematic |
-| Offset before trim, worst of 6 mismatch samples | 150 uV | 13.2 uV | 7.4 uV | 87.0 uV | `offset`, schematic |
-| Offset shift, 0 V to VBAT | 50 uV | 1.0 uV | 1.0 uV | 83.8 uV (missed) | `offset`, schematic |
-| Gain spread over common mode, no mismatch | 0.1% | 0.009% | 0.003% | 0.004% | `offset`, schematic |
-| ota1 phase margin, smaller network | 60 deg | 87.7 | 88.0 | 87.3 | `ota1_loop`, schematic |
-| ota1 CM-loop phase margin | 60 deg | 92.5 | 89.4 | 95.6 | `ota1_loop`, schematic |
-| ota1 settling to 0.01% | 400 ns | 185 ns | 268 ns | 141 ns | `ota1_settling`, schematic |
-| ota1 CMFB start-up | 5 us | 10.0 us (missed) | 7.5 us (missed) | never (missed) | `startup`, schematic |
-| ota2 phase margin | 60 deg | 89.7 | 89.7 | 89.8 | `ota2_loop`, schematic |
-| ota2 CMFB start-up | 5 us | 3.5 us | never (missed) | never (missed) | `startup`, schematic |
-| Bias start-up, 1 us ramp | 5 us | 0.99 us | 1.34 us | 0.88 us | `startup`, schematic |
-| Bias and READY after a 1 ms ramp, from VDD at 1.62 V | 5 us | 0 (settled) | 0 (settled) | 0 (settled) | `startup_slow`, schematic |
-| READY from the zero-current state | 5 us | 1.07 us | 1.02 us | 1.01 us | `startup_zero`, schematic |
-| Level shifter delay, every VDD and VBAT pair | 20 ns | 3.6 ns | 3.7 ns | 3.4 ns | `level_shifter`, schematic |
-| HV TG on-resistance at 1.5 V, VBAT 3.0 V | 2 kohm | 0.46 kohm | 0.50 kohm | 0.43 kohm | `tg_ron`, schematic |
-| Core-side plate stress | 1.98 V | 0.73 V | 0.85 V | 0.62 V | `sampler_stress`, schematic |
-| Gap after phase 1 less the shifter delay | 5 ns | 30.8 ns | 39.7 ns | 23.7 ns | `clock_gen`, schematic |
-| chop_out lag behind chop_in | 3 ns | 5.2 ns | 7.4 ns | 3.8 ns | `clock_gen`, schematic |
-| Integrator switch on-resistance | 1 kohm | 0.50 kohm | 0.71 kohm | 0.40 kohm | `switches`, schematic |
+| Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT | 150 uV | 15.5 uV | 13.9 uV | 17.2 uV | extracted, `offset` |
+| Offset shift, 0 V to VBAT, worst of 6 samples | 50 uV | 0.8 uV | 0.7 uV | 2.5 uV | extracted, `offset` |
+| Gain spread over common mode, no mismatch | 0.1% | 0.021% | 0.048% | 0.007% | extracted, `offset` (calibrate = 1) |
+| Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.091% | 0.091% | 0.055% | extracted, `modulator` |
+| Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.064% | | | extracted, `linearity` |
+| Power, VDD and VBAT | 1.1 mW | 0.496 mW | 0.309 mW | 0.834 mW | extracted, `modulator` |
+| ota1 phase margin, real load | 60 deg | 96.4 | 97.7 | 95.4 | extracted, `ota1_loop` |
+| ota1 CM-loop phase margin, real load | 60 deg | 74.1 | 75.9 | 72.4 | extracted, `ota1_loop` |
+| ota1 settling to 0.01% | 400 ns | 206 ns | 301 ns | 187 ns | extracted, `ota1_settling` |
+| ota1 CMFB start-up | 5 us | 3.0 us | 4.0 us | 2.0 us | extracted, `startup` |
+| ota2 phase margin, real load | 60 deg | 90.1 | 90.1 | 90.1 | schematic, `ota2_loop` |
+| ota2 CM-loop phase margin, real load | 60 deg | 68.7 | 67.8 | 69.6 | schematic, `ota2_loop` |
+| ota2 CMFB start-up | 5 us | 3.0 us | 4.0 us | 2.0 us | extracted, `startup` |
+| Bias start-up, 1 us ramp | 5 us | 1.03 us | 1.24 us | 0.82 us | extracted, `startup` |
+| VBAT current with VDD at 0 V | 1 uA | 0.000 uA | 0.000 uA | 0.009 uA | extracted, `startup` |
+| Both DAC reference switches on, from the supply ramp | 0 ns | 0 | 0 | 0.14 ns (open) | extracted, `startup` |
+| Both DAC reference switches on, from the operating point | 0 ns | 0 | 0 | 0 | extracted, `dac_phases` |
+| Bias and READY after a 1 ms ramp, from VDD at 1.62 V | 5 us | 0 (settled) | 0 (settled) | 0 (settled) | schematic, `startup_slow` |
+| READY from the zero-current state | 5 us | 1.07 us | 1.02 us | 1.01 us | schematic, `startup_zero` |
+| Level shifter delay, every VDD and VBAT pair | 20 ns | 6.3 ns | 6.1 ns | 6.3 ns | schematic, `level_shifter` |
+| HV TG on-resistance at 1.5 V, VBAT 3.0 V | 2 kohm | 0.46 kohm | 0.50 kohm | 0.43 kohm | schematic, `tg_ron` |
+| Core-side plate stress | 1.98 V | 0.70 V | 0.81 V | 0.59 V | schematic, `sampler_stress` |
+| Gap after phase 1 less the shifter delay | 5 ns | 22.2 ns | 27.5 ns | 16.8 ns | schematic, `clock_gen` |
+| chop_out lag behind chop_in | 3 ns | 8.2 ns | 11.8 ns | 6.2 ns | schematic, `clock_gen` |
+| Gap after phase 2 | 10 ns | 21.4 ns | 30.1 ns | 17.0 ns | schematic, `clock_gen` |
+| Fs/2 toggle dead time | 1 ns | 2.6 ns | 3.3 ns | 1.9 ns | schematic, `clock_gen` |
+| Chopper slips over 300 cycles, 6 samples | 0 | 0 | 0 | 0 | schematic, `chop_slip` |
+| Integrator switch on-resistance | 1 kohm | 0.40 kohm | 0.57 kohm (0.81 at 85 C) | 0.34 kohm | schematic, `switches` |
+| Thin right-plate switch overdrive | 0.15 V | 0.63 V | 0.39 V | 0.88 V | extracted, `input_cm` |
+| ota1 tail headroom | 0 V | 0.58 V | 0.35 V | 0.74 V | extracted, `input_cm` |
+| Comparator wrong decisions, 1 mV and more | 0 | 0 | 0 | 0 | schematic, `comparator` |
+| Comparator decided before P1 | 0 ns | 12.4 ns | 10.1 ns | 11.0 ns | schematic, `comparator` |
+| BS after CLK rises | 50 ns | 5.0 ns | 13.2 ns | 3.1 ns | schematic, `comparator` |
 
-The figures are from the `signoff run signoff/drum_gauge.toml` inside the clean-clone CI run
-described under Run times, on the schematic at all three corners, with six fixed-seed mismatch
-samples for the offset rows. The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
-and ff_hot (1.98 V, 85 C, VBAT 5.0 V).
+The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
+and ff_hot (1.98 V, 85 C, VBAT 5.0 V). Rows that are not met, and parts of the specification
+that are not built, stand in `signoff/pending` with their figures and reasons. CI prints that
+list on every run.
 
-Rows that are not met, and parts of the specification that are not built, stand in
-`signoff/pending` with their figures and reasons. CI prints that list on every run.
+The front end alone is signed off by `signoff run signoff/front_end.toml` (SIGNOFF PASS in the
+same CI run): DRC clean in Magic and KLayout, LVS matched, and the HV gate coupling at the
+summing nodes, referred to the input, at 0.004 to 0.011 uV against 20 uV (`hv_coupling`,
+extracted). Its cell is 90,712 um² (about 368 by 245 um); `doc/front_end_layout.png` shows it,
+drawn by `make layout-png`. Each block's shortest bench also ran at six crossed corners outside
+CI (`make crossed`), all rows met; the table is in `doc/crossed_corners.rst`.
 
 ## Quick start
 
@@ -64,8 +84,10 @@ sign-off command `signoff`, which the project needs as a tool but does not conta
 machine:
 
 ```
-make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 15 minutes)
+make layout  # draws the front end into build/layout/front_end.gds (every target below builds it first)
+make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 7 minutes)
 make test    # unit tests, then signoff run on every configuration in signoff/
+make crossed # each block's shortest bench at six crossed corners, outside CI (about 11 minutes on 2 cores)
 ```
 
 `make bench BENCH=offset CORNER=ss_cold` runs one bench at one corner. The last line of
@@ -92,8 +114,9 @@ only instances.
 | Cell | Contents |
 |---|---|
 | bias | Constant-gm reference on res_high_po with a start-up branch, sinks for both OTAs, VCMI (0.5 V) and VCMO (0.9 V), READY |
-| clock_gen | Non-overlapping phases from RC delays (40 ns gap after phase 1, 20 ns after phase 2), Fs/2 toggle, chopper phases, DAC gating, comparator strobe, 59 MOSFETs |
-| level_shifter | Cross-coupled 1.8 V to VBAT shifter with current-limited pull-ups, eight instances |
+| clock_gen | Non-overlapping phases from RC delays (40 ns gap after phase 1, 20 ns after phase 2), Fs/2 toggle of clocked inverters whose master and slave enables never overlap, chopper phases, DAC gating held low until READY, comparator strobe, 93 MOSFETs |
+| level_shifter | Cross-coupled 1.8 V to VBAT shifter with current-limited pull-ups and keepers that hold it at the rails with VDD off, eight instances |
+| front_end | The drawn cell: sampler, the HA, HB and CHD level shifters, chop_in and chop_out (`layout/front_end.tcl`) |
 | sampler | Four g5v0d10v5 TGs with PMOS wells on the left plates, Cs of 18 unit MIMs plus a 6-bit trim, trim plates tied to VCMI when unselected, clamps to VDD |
 | chop_in, chop_out | Thin-NMOS chopper at VCMI, VBAT-gated g5v0d10v5 chopper at VCMO |
 | ota1, ota2 | Folded cascode with lvt PMOS input pair and switched-capacitor CMFB held at its working point until READY |
@@ -103,16 +126,24 @@ only instances.
 
 ## Run times
 
-One 280-cycle whole-modulator transient took 14.2 to 15.3 CPU minutes in the first full sign-off
-run and 20.2 to 21.0 CPU minutes (24 to 25 minutes of wall time) in the clean-clone CI run below,
-where every core was busy. The plan allowed 10 minutes, and the bench limit is set at 45 minutes
-from these figures. The circuit has 371 MOSFETs. One offset sample, four 70-cycle transients of
-the front end, takes about 7 CPU minutes.
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-20 on 8 cores, took 26.9 minutes of
+wall time and 148.9 CPU minutes summed over processes (user 148.1, sys 0.8), the whole of
+`make test` with the extracted front end. On the same machine and under the same load, the
+whole-modulator run at tt of the last landed release (commit 61f31f0) took 8.1 CPU minutes (7.67
+with the machine idle), so this machine is of the fast kind, about 14% slower than one on which
+that run takes 7.1 CPU minutes. Scaled so, the budget of 100 CPU minutes there is about 114
+here, and `make test` is about 30% over it. The attempts so far are in `doc/failures.rst`
+(Run time over its budget).
 
-`.ci/run` on a clean clone with an empty HOME took 40.6 minutes of wall time on 8 cores: 4.5
-minutes of unit tests (most of it the offset bench's known-offset test) and 36 minutes of
-`signoff run`. This is above the 30 minutes that CI aims at. An earlier `signoff run` alone, before
-the offset bench's DAC idling was corrected, took 32.6 minutes of wall time and 250 CPU minutes.
+Where the CPU minutes went in that run: the offset bench 52 (18 mismatch samples of four
+common modes at about 1.6 minutes each, and the three gain-spread runs at `reltol=1e-4`, 23),
+the chopper-slip bench 28 (18 runs of 300 cycles), the whole modulator 20 (6.1 to 6.8 a corner)
+and linearity 20 (three 280-cycle runs), the settling bench 9, and about 20 for the other
+benches, the front end's configuration and the unit tests. On a 2-core machine of the same
+kind the same work would take about 75 minutes of wall time.
+
+The current whole-modulator run at tt takes 6.1 to 6.6 CPU minutes with `trtol=20`, against
+the plan's 10 minutes; the bench limit is 45 minutes. The circuit has 434 MOSFETs.
 
 ## Files
 
@@ -121,8 +152,12 @@ the offset bench's DAC idling was corrected, took 32.6 minutes of wall time and 
 | circuit/ | Block subcircuits, the top level and the estimated wire loads |
 | bench/ | ngspice decks, the whole-modulator commands and the scripts that compute figures |
 | signoff/ | The sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | Unit tests of the figure scripts, and the offset bench's known-offset test |
-| doc/ | Design review table and failure notes |
+| layout/ | The Magic Tcl script that draws the front end from the kit's device generators, and the script of its picture |
+| crossed/ | The crossed-corner configuration, outside CI, and the converter of its table |
+| tests/ | Unit tests of the figure scripts, the offset bench's known-offset test, and the planted faults |
+| doc/ | Design review table, failure notes, crossed-corner results and the front end's picture |
 
-The design review and how each finding is covered are in `doc/design_review.rst`, and the design
-failures met so far, with their causes and fixes, in `doc/failures.rst`.
+The design review and how each finding is covered are in `doc/design_review.rst`, the design
+failures met so far, with their causes and fixes, in `doc/failures.rst`, and the crossed corners
+in `doc/crossed_corners.rst`. GDS, extraction and waveforms are built into `build/` and are not
+kept in git.
