@@ -33,18 +33,7 @@ def read_record(path):
 
 def sample_cycles(times, values, count=CYCLES):
     """OUT1 differential at the end of phase 1 of each cycle."""
-    samples = []
-    index = 0
-    for cycle in range(count):
-        at = FIRST_FALL + cycle * PERIOD - SAMPLE_LEAD
-        if at > times[-1]:
-            raise measure.MeasureError(f"record ends at {times[-1]:.4g} s, before cycle {cycle}")
-        while times[index + 1] < at:
-            index += 1
-        t0, t1 = times[index], times[index + 1]
-        v0, v1 = values[index], values[index + 1]
-        samples.append(v0 + (v1 - v0) * (at - t0) / (t1 - t0))
-    return samples
+    return measure.sample_levels(times, values, FIRST_FALL - SAMPLE_LEAD, PERIOD, count)
 
 
 def alternating_step(samples, first=FIRST):
@@ -96,12 +85,7 @@ def main():
         times, values = read_record(os.path.join(folder, f"hv_coupling_out1_{number}"))
         runs.append(sample_cycles(times, values))
     results, valid = analyse(runs)
-    print(f"OUT1 excursion {results['excursion_mv']:.3f} mV")
-    if not valid:
-        print(f"hv_coupling run void: OUT1 left +-{LIMIT_V * 1e3:.0f} mV, so no figure is printed")
-        return
-    for name in sorted(results):
-        print(f"{name} = {results[name]:.6g}")
+    measure.print_figures("hv_coupling", results, valid, LIMIT_V)
 
 
 if __name__ == "__main__":

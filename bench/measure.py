@@ -79,23 +79,28 @@ def nonlinearity_pct_fs(points):
     return worst / FULL_SCALE_MV * 100.0
 
 
-def sample_bits(times, values, first, period, count, threshold):
-    """Logic level of a waveform at first + k*period, k = 0..count-1."""
+def sample_levels(times, values, first, period, count):
+    """Level of a waveform at first + k*period, k = 0..count-1, interpolated between points."""
     if len(times) != len(values) or len(times) < 2:
         raise MeasureError("waveform is empty or its columns differ in length")
-    bits = []
+    levels = []
     index = 0
     for k in range(count):
         at = first + k * period
         if at < times[0] or at > times[-1]:
-            raise MeasureError(f"sample time {at:.4g} s outside the waveform")
+            raise MeasureError(f"sample time {at:.4g} s outside the waveform, which ends at {times[-1]:.4g} s")
         while times[index + 1] < at:
             index += 1
         t0, t1 = times[index], times[index + 1]
         v0, v1 = values[index], values[index + 1]
-        level = v0 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0)
-        bits.append(1 if level > threshold else 0)
-    return bits
+        levels.append(v0 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0))
+    return levels
+
+
+def sample_bits(times, values, first, period, count, threshold):
+    """Logic level of a waveform at first + k*period, k = 0..count-1."""
+    return [1 if level > threshold else 0
+            for level in sample_levels(times, values, first, period, count)]
 
 
 def settle_time(times, values, start, final, band):
@@ -125,3 +130,13 @@ def offset_from_slopes(zero_slope, plus_slope, minus_slope, step_v):
     if gain == 0 or math.isnan(gain):
         raise MeasureError("calibration gives no gain")
     return zero_slope / gain, gain
+
+
+def print_figures(bench, results, valid, limit_v):
+    """Print OUT1's excursion and, unless the run left its valid range, every figure."""
+    print(f"OUT1 excursion {results['excursion_mv']:.3f} mV")
+    if not valid:
+        print(f"{bench} run void: OUT1 left +-{limit_v * 1e3:.0f} mV, so no figure is printed")
+        return
+    for name in sorted(results):
+        print(f"{name} = {results[name]:.6g}")

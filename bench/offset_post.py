@@ -35,18 +35,7 @@ def read_record(path):
 
 def sample_cycles(times, values, count, delay=0.0):
     """A waveform at the end of phase 1 of each cycle, or delay later."""
-    samples = []
-    index = 0
-    for cycle in range(count):
-        at = FIRST_FALL + cycle * PERIOD - SAMPLE_LEAD + delay
-        if at > times[-1]:
-            raise measure.MeasureError(f"record ends at {times[-1]:.4g} s, before cycle {cycle}")
-        while times[index + 1] < at:
-            index += 1
-        t0, t1 = times[index], times[index + 1]
-        v0, v1 = values[index], values[index + 1]
-        samples.append(v0 + (v1 - v0) * (at - t0) / (t1 - t0))
-    return samples
+    return measure.sample_levels(times, values, FIRST_FALL - SAMPLE_LEAD + delay, PERIOD, count)
 
 
 def slope(samples, window):
@@ -150,12 +139,7 @@ def main():
         results, valid = analyse_gains(read_runs(folder, "gain_out1", GAIN_CYCLES, GAIN_CYCLES))
     else:
         results, valid = analyse(read_runs(folder, "offset_out1", CALIBRATED_CYCLES, ZERO_CYCLES))
-    print(f"OUT1 excursion {results['excursion_mv']:.3f} mV")
-    if not valid:
-        print(f"offset run void: OUT1 left +-{LIMIT_V * 1e3:.0f} mV, so no figure is printed")
-        return
-    for name in sorted(results):
-        print(f"{name} = {results[name]:.6g}")
+    measure.print_figures("offset", results, valid, LIMIT_V)
 
 
 if __name__ == "__main__":

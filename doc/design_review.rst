@@ -95,8 +95,10 @@ exist in this release; its row stands in ``signoff/pending``.
      - The whole check needs about 60 runs, and a clock generator of standard cells makes a
        280-cycle run slow.
      - CI time
-     - clock_gen of hand-sized gates, at most 300 MOSFETs, bench minutes set from measured times.
-     - Run times in the README.
+     - clock_gen of hand-sized gates, at most 300 MOSFETs, bench minutes set from measured times;
+       ``trtol=20`` in the long decks.
+     - Run times in the README, from the clean-clone CI run: 136.1 CPU minutes against about 114
+       scaled for that machine, open as ``run_time`` in ``signoff/pending``.
    * - R13
      - Core-side plates float before VDD is up, or at trim code 0, and follow the shunt through
        the MIM capacitance and the PMOS well junctions to over 4 V on thin-oxide switches.

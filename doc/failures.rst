@@ -335,6 +335,10 @@ took 148.9 CPU minutes. Three further attempts:
   place of 9.2 CPU minutes, but the settling time moved from 206 to 280 ns at tt and from 301 to
   338 ns at ss_cold, which is the numerical ringing that Gear integration was chosen to remove,
   so the bench keeps Gear. ``trtol=50`` in the chopper-slip deck took more CPU time than 20.
+
+With the gain steps moved, ``.ci/run`` took 136.1 CPU minutes, against about 114 scaled for this
+machine (the landed whole-modulator run took 8.1 CPU minutes here under the same load, against
+7.1 on the machine where the budget is 100). The run time stays open in ``signoff/pending``.
 Of the four offset samples run both ways (tt and ss_cold, samples 1 and 2), three agreed within
 4 uV. At tt sample 2 the default ``trtol`` gave 60.7 uV, with the zero-input slope still rising
 over the first ten cycles and 6.3 uV between the halves of the window, where ``trtol=20`` gave

@@ -22,7 +22,8 @@ mismatch. The bitstream leaves on one pin, and the reading is the bitstream mean
 
 Every figure below is a transistor-level simulation in ngspice 45 from the clean-clone CI run
 of 2026-12-20 described under Run times (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF
-OPEN, its one open row on the pending list). The front end (sampler, HA, HB and CHD level
+OPEN: every row that failed is on the pending list, and the one measured miss is
+`dac_exclusive_startup`). The front end (sampler, HA, HB and CHD level
 shifters, chop_in and chop_out) is drawn, and every bench whose deck holds it simulates its
 Magic extraction with coupling capacitance: `offset`, `modulator`, `linearity`, `input_cm`,
 `startup`, `ota1_loop`, `ota1_settling` and `dac_phases`. Those figures are marked extracted;
@@ -33,7 +34,7 @@ estimated wire loads of `circuit/wires.sp`. The model, decimator and trim do not
 |---|---|---|---|---|---|
 | Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT | 150 uV | 15.5 uV | 13.9 uV | 17.2 uV | extracted, `offset` |
 | Offset shift, 0 V to VBAT, worst of 6 samples | 50 uV | 0.8 uV | 0.7 uV | 2.5 uV | extracted, `offset` |
-| Gain spread over common mode, no mismatch | 0.1% | 0.021% | 0.048% | 0.007% | extracted, `offset` (calibrate = 1) |
+| Gain spread over common mode, no mismatch | 0.1% | 0.010% | 0.034% | 0.008% | extracted, `offset` (calibrate = 1) |
 | Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.091% | 0.091% | 0.055% | extracted, `modulator` |
 | Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.064% | | | extracted, `linearity` |
 | Power, VDD and VBAT | 1.1 mW | 0.496 mW | 0.309 mW | 0.834 mW | extracted, `modulator` |
@@ -72,7 +73,7 @@ list on every run.
 
 The front end alone is signed off by `signoff run signoff/front_end.toml` (SIGNOFF PASS in the
 same CI run): DRC clean in Magic and KLayout, LVS matched, and the HV gate coupling at the
-summing nodes, referred to the input, at 0.004 to 0.011 uV against 20 uV (`hv_coupling`,
+summing nodes, referred to the input, at 0.004 to 0.012 uV against 20 uV (`hv_coupling`,
 extracted). Its cell is 90,712 um² (about 368 by 245 um); `doc/front_end_layout.png` shows it,
 drawn by `make layout-png`. Each block's shortest bench also ran at six crossed corners outside
 CI (`make crossed`), all rows met; the table is in `doc/crossed_corners.rst`.
@@ -126,24 +127,24 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-20 on 8 cores, took 26.9 minutes of
-wall time and 148.9 CPU minutes summed over processes (user 148.1, sys 0.8), the whole of
-`make test` with the extracted front end. On the same machine and under the same load, the
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-20 on 8 cores, took 21.3 minutes of
+wall time and 136.1 CPU minutes summed over processes (user 135.3, sys 0.8): the whole of
+`make test`, with the extracted front end. On the same machine and under the same load, the
 whole-modulator run at tt of the last landed release (commit 61f31f0) took 8.1 CPU minutes (7.67
 with the machine idle), so this machine is of the fast kind, about 14% slower than one on which
 that run takes 7.1 CPU minutes. Scaled so, the budget of 100 CPU minutes there is about 114
-here, and `make test` is about 30% over it. The attempts so far are in `doc/failures.rst`
-(Run time over its budget).
+here, and `make test` is about 19% over it; `signoff/pending` lists this as `run_time`. The
+attempts so far are in `doc/failures.rst` (Run time over its budget).
 
-Where the CPU minutes went in that run: the offset bench 52 (18 mismatch samples of four
-common modes at about 1.6 minutes each, and the three gain-spread runs at `reltol=1e-4`, 23),
-the chopper-slip bench 28 (18 runs of 300 cycles), the whole modulator 20 (6.1 to 6.8 a corner)
-and linearity 20 (three 280-cycle runs), the settling bench 9, and about 20 for the other
-benches, the front end's configuration and the unit tests. On a 2-core machine of the same
-kind the same work would take about 75 minutes of wall time.
+Where the CPU minutes went in that run: the offset bench about 40 (18 mismatch samples of four
+common modes at about 1.6 minutes each, and the three gain-spread runs at `reltol=1e-4`, 11),
+the chopper-slip bench 28 (18 runs of 300 cycles), the whole modulator 17.4 (5.5 to 6.2 a
+corner) and linearity 17.9 (three 280-cycle runs), the settling bench 9, and about 23 for the
+other benches, the front end's configuration, the layout and the unit tests. On a 2-core
+machine of the same kind the same work would take about 70 minutes of wall time.
 
-The current whole-modulator run at tt takes 6.1 to 6.6 CPU minutes with `trtol=20`, against
-the plan's 10 minutes; the bench limit is 45 minutes. The circuit has 434 MOSFETs.
+The current whole-modulator run at tt takes 6.2 CPU minutes with `trtol=20`, against the plan's
+10 minutes; the bench limit is 45 minutes. The circuit has 434 MOSFETs.
 
 ## Files
 
