@@ -308,6 +308,17 @@ At ff_hot one overlap of 0.14 ns remains at READY: READY rises at any point of t
 DNH pulsed high for 2 ns and DPH rose as it fell, both gates crossing at 1.2 V. READY is not
 synchronised to CLK, and the row ``dac_exclusive_startup`` stays open with that figure.
 
+A DAC enable latch in clock_gen was tried next (six MOSFETs, set by the first comparator
+strobe after READY and cleared while READY is low, in place of READY in the DAC gating). The
+start-up bench then gave 0 ns at every corner and the whole modulator still met its row, but
+ota2's output common mode at ff_hot, which sat 9.3 mV above VCMO against the 9.9 mV band,
+moved to 10.9 mV in one phase from 19.5 us on, so ``ota2_cmfb_startup`` missed (19.995 us).
+The latch was taken out again, since it traded the project's own row for a row of the
+specification. The thin margin itself is ota2's: its switched-capacitor CMFB uses
+g5v0d10v5 switches of 0.42/0.5 um driven from VBAT, which at 5.0 V inject an estimated 2 fC at each
+opening onto 0.25 pF sense capacitors, about 8 mV, and the common mode ripples 3.5 mV from
+phase to phase. Dummy switches or larger sense capacitors are the next step.
+
 Run time over its budget
 ------------------------
 
