@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and reviewed a second
 time later for the cases R13 to R16. The first landed circuit was then read with its netlists and
-waveforms for the cases L1 to L7, each block was run at the crossed corners (X1 to X3), and two
+waveforms for the cases L1 to L8, each block was run at the crossed corners (X1 to X3), and two
 faults were planted (F1, F2). Each row names the failing case, how bad it is, the fix taken into
 the design, and the bench or run that now covers it. "Not built yet" marks a part that does not
 exist in this release; its row stands in ``signoff/pending``.
@@ -187,6 +187,13 @@ exist in this release; its row stands in ``signoff/pending``.
        READY remains at ff_hot, because READY is not synchronised to CLK.
      - ``startup`` (rows ``vbat_current_vdd_off`` and ``dac_exclusive_startup``, the second
        open in ``signoff/pending``).
+   * - L8
+     - ota2's switched-capacitor CMFB switches are driven from VBAT, and their dummy on CMC was
+       sized at VBAT 3.7 V. At ff_hot with VBAT 5.0 V the output common mode sits 7 to 9 mV
+       above VCMO against a 9.9 mV band; with VBAT 3.0 V, within 0.6 mV.
+     - Margin of a specification row at VBAT 5.0 V
+     - Not fixed yet: larger sense capacitors, or switches whose injection cancels at every VBAT.
+     - ``startup`` (row ``ota2_cmfb_startup``, met by 0.6 mV at ff_hot).
    * - X1
      - At slow process and 85 C with VDD 1.62 V and VBAT 3.0 V, the integrators' g5v0d10v5
        switches reached 1.086 kohm against 1 kohm.

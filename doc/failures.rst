@@ -315,9 +315,15 @@ ota2's output common mode at ff_hot, which sat 9.3 mV above VCMO against the 9.9
 moved to 10.9 mV in one phase from 19.5 us on, so ``ota2_cmfb_startup`` missed (19.995 us).
 The latch was taken out again, since it traded the project's own row for a row of the
 specification. The thin margin itself is ota2's: its switched-capacitor CMFB uses
-g5v0d10v5 switches of 0.42/0.5 um driven from VBAT, which at 5.0 V inject an estimated 2 fC at each
-opening onto 0.25 pF sense capacitors, about 8 mV, and the common mode ripples 3.5 mV from
-phase to phase. Dummy switches or larger sense capacitors are the next step.
+g5v0d10v5 switches of 0.42/0.5 um driven from VBAT, and their dummy on CMC was sized at tt
+(VBAT 3.7 V). The start-up bench at ff_hot with VBAT at 3.0 V in place of 5.0 V put ota2's
+output common mode within 0.6 mV of VCMO, against 7 to 9 mV above it at 5.0 V, so the error
+grows with the switches' gate swing; charge injection beyond what the dummy cancels is the
+likely cause, not yet shown by a run that isolates it. Doubling ota2's four CMFB capacitors
+to 0.5 pF was tried (start-up and loop benches at the three corners): the common mode at ff_hot
+came within 6.2 mV of VCMO and the common-mode margin stayed at 67.2 deg or more, but ota2's
+CMFB start-up at ss_cold slowed to 4.995 us against 5 us, so it was not taken. Switches whose
+injection cancels at every VBAT are the next step.
 
 Run time over its budget
 ------------------------

@@ -134,7 +134,9 @@ whole-modulator run at tt of the last landed release (commit 61f31f0) took 8.1 C
 with the machine idle), so this machine is of the fast kind, about 14% slower than one on which
 that run takes 7.1 CPU minutes. Scaled so, the budget of 100 CPU minutes there is about 114
 here, and `make test` is about 19% over it; `signoff/pending` lists this as `run_time`. The
-attempts so far are in `doc/failures.rst` (Run time over its budget).
+attempts so far are in `doc/failures.rst` (Run time over its budget). A second clean-clone run
+of the final commit, with other simulations sharing the machine, gave the same figures in 22.9
+minutes and 146.7 CPU minutes.
 
 Where the CPU minutes went in that run: the offset bench about 40 (18 mismatch samples of four
 common modes at about 1.6 minutes each, and the three gain-spread runs at `reltol=1e-4`, 11),
