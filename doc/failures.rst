@@ -322,8 +322,11 @@ grows with the switches' gate swing; charge injection beyond what the dummy canc
 likely cause, not yet shown by a run that isolates it. Doubling ota2's four CMFB capacitors
 to 0.5 pF was tried (start-up and loop benches at the three corners): the common mode at ff_hot
 came within 6.2 mV of VCMO and the common-mode margin stayed at 67.2 deg or more, but ota2's
-CMFB start-up at ss_cold slowed to 4.995 us against 5 us, so it was not taken. Switches whose
-injection cancels at every VBAT are the next step.
+CMFB start-up at ss_cold slowed to 4.995 us against 5 us, so it was not taken. A wider dummy
+on CMC (0.8 and 1.0 um in place of 0.6 um) brought the error at ff_hot to 6.0 mV and moved it
+to -1.0 and -2.1 mV at ss_cold, but ota2's CMFB start-up at ss_cold again reached 4.995 us, so
+it was not taken either. The CMFB needs switches whose injection cancels at every VBAT and a
+faster start-up at ss_cold together.
 
 Run time over its budget
 ------------------------
