@@ -72,8 +72,10 @@ CWCDH chdh 0 30f
 CWCDHB chdhb 0 30f
 
 * The step limit, the damped trapezoidal rule and trtol are those of the offset and modulator
-* decks, where a slip spoils the figures.
-.options klu xmu=0.45 trtol=20
+* decks, where a slip spoils the figures. Device bypass skips the evaluation of transistors
+* whose terminals have not moved; it runs a third faster and moved the toggle delay at ff_hot by
+* 0.3 ps.
+.options klu xmu=0.45 trtol=20 bypass=1
 .tran 10n 302.5u 0 50n
 .save v(clk) v(ready) v(ch) v(ha) v(hb)
 
