@@ -72,9 +72,10 @@ CWCDH chdh 0 30f
 CWCDHB chdhb 0 30f
 
 * The step limit, the damped trapezoidal rule and trtol are those of the offset and modulator
-* decks, where a slip spoils the figures. Device bypass skips the evaluation of transistors
-* whose terminals have not moved; it runs a third faster and moved the toggle delay at ff_hot by
-* 0.3 ps.
+* decks, where a slip spoils the figures. Device bypass, which skips transistors whose
+* terminals have not moved, runs this deck a third faster and moved the toggle delay at ff_hot
+* by 0.3 ps. Those decks cannot use it: it moved the whole modulator's reading at zero input by
+* 0.34 mV and the offset deck's gain spread to 0.05%.
 .options klu xmu=0.45 trtol=20 bypass=1
 .tran 10n 302.5u 0 50n
 .save v(clk) v(ready) v(ch) v(ha) v(hb)

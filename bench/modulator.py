@@ -56,9 +56,8 @@ CBS bs 0 50f
 XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs drum_gauge
 
 * damped trapezoidal rule, and trtol = 20 to let the step grow between edges, as in the offset
-* deck; device bypass skips transistors whose terminals have not moved (a third faster; the
-* error moved by up to 0.11% of full scale, a bit or two of the 256-cycle mean)
-.options klu xmu=0.45 trtol=20 bypass=1
+* deck. Device bypass is not used: it ran a third faster but read 0.34 mV at zero input.
+.options klu xmu=0.45 trtol=20
 .save v(bs) v(clk) i(VDD) i(VBAT) {probes}
 .tran 10n {stop} 0 50n
 
