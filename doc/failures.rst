@@ -358,7 +358,17 @@ took 148.9 CPU minutes. Three further attempts:
 
 With the gain steps moved, ``.ci/run`` took 136.1 CPU minutes, against about 114 scaled for this
 machine (the landed whole-modulator run took 8.1 CPU minutes here under the same load, against
-7.1 on the machine where the budget is 100). The run time stays open in ``signoff/pending``.
+7.1 on the machine where the budget is 100).
+
+Device bypass (``bypass=1``), which skips the evaluation of transistors whose terminals have not
+moved, ran a chopper-slip run at ff_hot in 88 in place of 127 CPU seconds with the toggle delay
+within 0.3 ps, and the whole modulator a third faster. In the whole-modulator decks it read
+0.336 mV at zero input where the same deck without it reads -0.027 mV, so linearity missed
+(0.70% against 0.5% of full scale, clean-clone run); in the offset deck it raised the gain
+spread to 0.05% at every corner and the offset shift from 0.1 to up to 2.3 uV; and it cut
+the settling time at ff_hot from 187 to 143 ns. It is kept in the chopper-slip deck alone.
+With it, ``.ci/run`` took 128.1 CPU minutes (19.1 minutes on 8 cores) and gave the same figures,
+about 12% over the scaled budget. The run time stays open in ``signoff/pending``.
 Of the four offset samples run both ways (tt and ss_cold, samples 1 and 2), three agreed within
 4 uV. At tt sample 2 the default ``trtol`` gave 60.7 uV, with the zero-input slope still rising
 over the first ten cycles and 6.3 uV between the halves of the window, where ``trtol=20`` gave
