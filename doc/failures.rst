@@ -328,6 +328,12 @@ to -1.0 and -2.1 mV at ss_cold, but ota2's CMFB start-up at ss_cold again reache
 it was not taken either. The CMFB needs switches whose injection cancels at every VBAT and a
 faster start-up at ss_cold together.
 
+A third attempt at ``dac_exclusive_startup`` put the DAC enable latch together with the 0.8 um
+dummy (start-up and DAC-phase benches at the three corners, schematic): 0 ns at every corner,
+ota2's common mode at ff_hot within 7.7 mV of VCMO, but ota2's CMFB start-up at ss_cold at
+4.995 us against 5 us, where it reads 3.995 us now. With no margin left at ss_cold it was not
+taken, and the row stays open at 0.14 ns until the CMFB is reworked.
+
 Run time over its budget
 ------------------------
 
