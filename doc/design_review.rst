@@ -97,7 +97,7 @@ exist in this release; its row stands in ``signoff/pending``.
      - CI time
      - clock_gen of hand-sized gates, at most 300 MOSFETs, bench minutes set from measured times;
        ``trtol=20`` in the long decks, device bypass in the chopper-slip deck.
-     - Run times in the README, from the clean-clone CI run: 128.1 CPU minutes against about 114
+     - Run times in the README, from the last clean-clone CI run: 123.0 CPU minutes against about 114
        scaled for that machine, open as ``run_time`` in ``signoff/pending``.
    * - R13
      - Core-side plates float before VDD is up, or at trim code 0, and follow the shunt through

@@ -374,7 +374,8 @@ within 0.3 ps, and the whole modulator a third faster. In the whole-modulator de
 spread to 0.05% at every corner and the offset shift from 0.1 to up to 2.3 uV; and it cut
 the settling time at ff_hot from 187 to 143 ns. It is kept in the chopper-slip deck alone.
 With it, ``.ci/run`` took 128.1 CPU minutes (19.1 minutes on 8 cores) and gave the same figures,
-about 12% over the scaled budget. The run time stays open in ``signoff/pending``.
+and a last run of the same circuit and benches 123.0 CPU minutes (18.4 minutes), about 8% over
+the scaled budget. The run time stays open in ``signoff/pending``.
 Of the four offset samples run both ways (tt and ss_cold, samples 1 and 2), three agreed within
 4 uV. At tt sample 2 the default ``trtol`` gave 60.7 uV, with the zero-input slope still rising
 over the first ten cycles and 6.3 uV between the halves of the window, where ``trtol=20`` gave

@@ -127,21 +127,21 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-20 on 8 cores, took 19.1 minutes of
-wall time and 128.1 CPU minutes summed over processes (user 127.3, sys 0.8): the whole of
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-20 on 8 cores, took 18.4 minutes of
+wall time and 123.0 CPU minutes summed over processes (user 122.3, sys 0.7): the whole of
 `make test`, with the extracted front end. On the same machine and under the same load, the
 whole-modulator run at tt of the last landed release (commit 61f31f0) took 8.1 CPU minutes (7.67
 with the machine idle), so this machine is of the fast kind, about 14% slower than one on which
 that run takes 7.1 CPU minutes. Scaled so, the budget of 100 CPU minutes there is about 114
-here, and `make test` is about 12% over it; `signoff/pending` lists this as `run_time`. The
+here, and `make test` is about 8% over it; `signoff/pending` lists this as `run_time`. The
 attempts so far are in `doc/failures.rst` (Run time over its budget).
 
 Where the CPU minutes went in that run: the offset bench about 40 (18 mismatch samples of four
 common modes at about 1.6 minutes each, and the three gain-spread runs at `reltol=1e-4`, 11),
-the whole modulator 18.5 (5.8 to 6.6 a corner) and linearity about 18 (three 280-cycle runs),
+the whole modulator 18 (5.7 to 6.2 a corner) and linearity about 18 (three 280-cycle runs),
 the chopper-slip bench 20 (18 runs of 300 cycles), the settling bench 9, and about 23 for the
 other benches, the front end's configuration, the layout and the unit tests. On a 2-core
-machine of the same kind the same work would take about 65 minutes of wall time. The figures
+machine of the same kind the same work would take about 62 minutes of wall time. The figures
 in the table above are the same in this run as in the run that first gave them.
 
 The current whole-modulator run at tt takes 6.2 CPU minutes with `trtol=20`, against the plan's
