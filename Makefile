@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: sim unit test signoff bench lock clean
+.PHONY: sim unit test signoff bench lock clean decimator flow trim model model-params
 
 # whole modulator at typical, +25 mV at common mode VBAT - 0.1 V
 sim: layout
@@ -58,3 +58,30 @@ crossed: layout
 .PHONY: layout-png
 layout-png: layout
 	klayout -zz -rd gds=build/layout/front_end.gds -rd png=doc/front_end_layout.png -r layout/front_end_png.py
+
+# sinc3 decimator: bench around the model and reset test in Icarus, in build/tb (seconds)
+decimator:
+	$(PYTHON) tb/icarus.py decimator
+	$(PYTHON) tb/icarus.py reset
+
+# decimator through the stock OpenROAD flow on 2 cores, in build/flow (about 3 minutes)
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# production trim on the model at 27 C, e.g. make trim SHUNT_ERROR_PCT=3
+SHUNT_ERROR_PCT ?= 0
+
+trim:
+	$(PYTHON) trim/run_trim.py --shunt-error-pct $(SHUNT_ERROR_PCT)
+
+# the model alone from model/tt.params, sinc2-weighted reading at +25 mV (seconds)
+model:
+	$(PYTHON) bench/model.py --params model/tt.params --vin-mv 25
+
+# model/tt.params and the spectrum plot from the parameter bench at typical (about a minute on 2 cores)
+model-params: layout
+	signoff sim signoff/drum_gauge.toml model --corner tt -j 1 --at temp=27 --at vdd=1.8 --at vbat=3.7 \
+	  --out build/model_params
+	cp build/model_params/spec/model/tt_temp_27.0_vbat_3.7_vdd_1.8/point.params model/tt.params
+	$(PYTHON) model/plot_spectrum.py build/model_params/spec/model/tt_temp_27.0_vbat_3.7_vdd_1.8/runs/spectrum.txt \
+	  doc/model_spectrum.png

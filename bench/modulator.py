@@ -2,23 +2,28 @@
 """Whole drum-gauge modulator on transistors"""
 
 import os
+import re
 import subprocess
 import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import model  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CYCLES = measure.START_CYCLES + measure.WINDOW
 PERIOD = 1e-6
 FIRST_RISE = 0.5e-6
+PROGRESS_CYCLES = 20
+POLL_SECONDS = 2.0
+# ngspice's reference-value lines are left on, so that the log shows how far the run is.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
-set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+REFERENCE = re.compile(rb"Reference value\s*:\s*([0-9.eE+-]+)")
 
 DECK = """drum-gauge whole modulator, {vin_mv} mV at {vcm} V common mode
 .include {header}
@@ -92,6 +97,39 @@ def environment():
     return {name: os.environ[name] for name in needed}
 
 
+def simulated_time(path):
+    """Last reference value (simulated time) that ngspice has written to its log, or None."""
+    try:
+        with open(path, "rb") as handle:
+            handle.seek(max(0, os.path.getsize(path) - 4096))
+            found = REFERENCE.findall(handle.read())
+    except OSError:
+        return None
+    for text in reversed(found):
+        try:
+            return float(text)
+        except ValueError:
+            continue
+    return None
+
+
+def wait_with_progress(child, log_path, tag):
+    """Wait for ngspice, printing the cycles done every PROGRESS_CYCLES."""
+    reported = 0
+    while True:
+        pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+        if pid:
+            return status, usage
+        time.sleep(POLL_SECONDS)
+        now = simulated_time(log_path)
+        if now is None:
+            continue
+        done = int((now - FIRST_RISE) / PERIOD)
+        if done >= reported + PROGRESS_CYCLES:
+            reported = done - done % PROGRESS_CYCLES
+            print(f"modulator {tag}: {min(done, CYCLES)} of {CYCLES} cycles", flush=True)
+
+
 def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
     """Run one whole-modulator transient and return its bits and supply figures."""
     env = env or environment()
@@ -115,7 +153,7 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
     with open(os.path.join(folder, "ngspice.log"), "w") as log:
         child = subprocess.Popen(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=log,
                                  stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
+        status, usage = wait_with_progress(child, os.path.join(folder, "ngspice.log"), tag)
         status = os.waitstatus_to_exitcode(status)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
     wall_minutes = (time.monotonic() - started) / 60
@@ -143,6 +181,21 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
     return figures
 
 
+def model_reading(vin_mv, cycles=CYCLES):
+    """Block simulations at this corner, then the model at the same input, weighted as the transistors."""
+    env = model.environment()
+    folder = os.path.join(env["SIGNOFF_DIR"], "model")
+    point = model.point_of(env)
+    params, table, _, cpu = model.block_parameters(env, point, os.path.join(folder, "blocks"), "modulator model")
+    params_path = os.path.join(folder, "point.params")
+    model.write_params(params_path, params, table, f"corner {os.environ.get('SIGNOFF_CORNER', '?')} at "
+                       f"{point['temp']:g} C, VDD {point['vdd']:g} V, VBAT {point['vbat']:g} V")
+    image, compile_cpu = model.compile_model(os.path.join(folder, "build"))
+    runs = [{"name": "plus25", "cycles": cycles, "vin_mv": vin_mv}]
+    bits, run_cpu = model.run_model(image, params_path, os.path.join(folder, "runs"), runs, "modulator model")
+    return measure.sinc2_mean(bits["plus25"]), cpu + compile_cpu + run_cpu
+
+
 def main():
     env = environment()
     vbat = float(env["SIGNOFF_VBAT"])
@@ -154,6 +207,16 @@ def main():
     print(f"error_pct_fs = {abs(measure.error_pct_fs(result['mean'], vin_mv)):.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"cpu_minutes = {result['cpu_minutes']:.2f}")
+
+    # Model at the same input
+    try:
+        model_mean, model_cpu = model_reading(vin_mv)
+    except (model.BenchError, measure.MeasureError) as error:
+        raise SystemExit(f"modulator: model comparison failed: {error}")
+    gap = abs(measure.reading_mv(model_mean) - measure.reading_mv(result["mean"])) / measure.FULL_SCALE_MV * 100
+    print(f"model_reading_mv = {measure.reading_mv(model_mean):.4f}")
+    print(f"model_gap_pct_fs = {gap:.4f}")
+    print(f"model_cpu_seconds = {model_cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and reviewed a second
 time later for the cases R13 to R16. The first landed circuit was then read with its netlists and
 waveforms for the cases L1 to L8, each block was run at the crossed corners (X1 to X3), and two
-faults were planted (F1, F2). Each row names the failing case, how bad it is, the fix taken into
+faults were planted (F1 to F4). Each row names the failing case, how bad it is, the fix taken into
 the design, and the bench or run that now covers it. "Not built yet" marks a part that does not
 exist in this release; its row stands in ``signoff/pending``.
 
@@ -23,7 +23,10 @@ exist in this release; its row stands in ``signoff/pending``.
      - Function, top of range
      - DAC level 75 mV at code 32 (DAC1 1.5 pF a side against Cs 10 pF). The reading is the
        bitstream mean times 75 mV.
-     - Not built yet: model runs at +-50 mV with codes 0 and 63 and an overload recovery.
+     - ``model`` runs the model at +50 and -50 mV with codes 0 and 63 (row
+       ``model_overload_tracking``) and from +-60 mV back to +25 mV (row
+       ``model_overload_recovery``). The model has no output clipping, so the recovery figure
+       measures only the loop's memory.
    * - R2
      - HV transmission gates at common mode VBAT/2 with VBAT = 3.0 V at ss_cold: the PMOS with its
        well at VBAT is off and the NMOS has 0.25 V of overdrive.
@@ -76,13 +79,18 @@ exist in this release; its row stands in ``signoff/pending``.
      - The model left out the transistors' input offset and gain.
      - Little margin on ``model_agreement``
      - The model's parameter file carries offset and gain from block runs at the same corner.
-     - Not built yet: ``modulator`` prints ``model_gap_pct_fs`` once the model exists.
+     - The charge runs of ``bench/model.py`` give the input gain and offset at the same corner,
+       and ``modulator`` prints ``model_gap_pct_fs`` at every corner (row ``model_agreement``, met
+       at tt and ss_cold, open at ff_hot with 0.309% FS).
    * - R10
      - BS launched and captured on the same CLK edge, about 1 ns of hold at ff_hot.
      - Fails at integration
      - The decimator samples BS on the falling edge of CLK.
-     - Not built yet: decimator bench and flow timing. The modulator bench samples BS on the
-       falling edge.
+     - ``rtl/sinc3_decimator.sv`` registers bs on the falling edge. ``decimator`` checks every
+       word against a sinc3 computed in the testbench, and ``flow`` times the routed decimator
+       at the slow and fast corners with a 5% derate (rows ``decimator_bench``,
+       ``decimator_setup_slack``, ``decimator_hold_slack``). The modulator bench samples BS on
+       the falling edge too.
    * - R11
      - HV gate lines switching in step with the choppers couple into INP1/INN1 and are demodulated
        into offset.
@@ -122,7 +130,8 @@ exist in this release; its row stands in ``signoff/pending``.
      - Optimistic ``gain_error``
      - Trim once for each process corner at 27 C, VDD = 1.8 V and VBAT = 3.7 V, and keep that word
        at every temperature and supply point.
-     - Not built yet: model.
+     - ``model`` trims on decimated words at 27 C, 1.8 V and 3.7 V for each process corner and
+       keeps that word at each of the eight points of row ``gain_error``.
    * - R16
      - Start-up shown only with a 1 us supply ramp, whose displacement current can start the
        constant-gm reference by itself.
@@ -222,3 +231,16 @@ exist in this release; its row stands in ``signoff/pending``.
      - Planted layout fault
      - None, a planted fault.
      - ``tests/faults/hv_line_beside_inp1.patch``, caught by row ``hv_gate_coupling``.
+   * - F3
+     - ota1's input pair drawn 1 um wide instead of 100 um, which raises its input-referred noise
+       and slows the first integrator.
+     - Planted circuit fault, seen by the model
+     - None, a planted fault.
+     - ``tests/faults/ota1_narrow_input_pair.patch``, caught by row ``sndr`` (77.8 dB at tt,
+       ``signoff sim`` of ``model`` on a patched copy).
+   * - F4
+     - The decimator's third comb stores the first comb's output instead of the second's.
+     - Planted logic fault
+     - None, a planted fault.
+     - ``tests/faults/comb_delay_slip.patch``, caught by row ``decimator_bench`` (255 failed
+       checks).

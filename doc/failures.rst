@@ -334,6 +334,89 @@ ota2's common mode at ff_hot within 7.7 mV of VCMO, but ota2's CMFB start-up at 
 4.995 us against 5 us, where it reads 3.995 us now. With no margin left at ss_cold it was not
 taken, and the row stays open at 0.14 ns until the CMFB is reworked.
 
+Model gain from a decision-pattern loop run
+-------------------------------------------
+
+The first parameter bench fitted the first integrator's input gain and DAC step to OUT1 in two
+runs of the whole modulator under a fixed decision pattern, at +5 mV and -5 mV. A first fit to
+an input swept through the shunt filter confused gain with start-up drift, and moved by 0.2 to
+0.5% with the solver tolerance and by up to 2% with the start cycle at 85 C. A pattern with long
+runs of one decision took OUT1 to -0.7 V, where ota1 compresses at 85 C and 1.62 V, and the
+gain error read 1.7 to 1.9%. With a centred pattern and ``reltol=1e-4`` the fit held, but each
+run cost 75 CPU seconds, so one model-bench run took 174 to 237 CPU seconds against a target of
+about 37, and the 24 points of ``gain_error`` alone would have taken about 90 CPU minutes. At
+ff_hot the gain error after trim read 0.287%, of the same size as the fit's own repeatability
+(input-to-DAC ratio 13.35 and 13.37 at tt with two patterns).
+
+The loop runs were replaced by charge runs (``bench/model_charge.sp``): the front end and
+integrator1 with both summing nodes held at VCMI behind ammeters and OUT1 held at VCMO, ten
+cycles at +5 mV and -5 mV, the charge of each cycle integrated from the ammeter current, and
+CF1 from an .ac run of the same deck. OTA compression no longer enters, and the input-to-DAC
+ratio is the quantity that sets the modulator's gain. At the default ``reltol`` this ratio
+still moved by up to 2% from point to point (12.98 at -40 C, 1.62 V, 3.0 V against 13.29 at
+tt), and at ``reltol=1e-4`` it read 13.296 at tt and 13.304 at 85 C, 1.62 V, 3.0 V, so the
+charge deck runs at 1e-4 for 22 CPU seconds a run. The signs of integrator2's terms, which
+the loop run also gave, come from a short charge run of integrator2 alone
+(``bench/model_second.sp``). A model-bench run now costs 61 CPU seconds at tt and about 110 to
+140 at a point away from the trim point, where the blocks are simulated twice.
+
+At ff_hot the charge run at +5 mV stalls at the first clock edge after the operating point
+(5,210 time points between 0.500 and 0.525 us, 335 CPU seconds against 35 for the run at
+-5 mV), so the model bench at that corner takes about 400 CPU seconds. Moving the decision
+pattern's edges 10 ns later, or slowing them to 5 ns, moved the stall to other edges and did
+not remove it. It stays, and is counted in the run time.
+
+With the charge runs the gain error after trim is met at every point at tt (worst 0.241% at
+-40 C, 1.62 V, 3.0 V) and missed at ss_cold (1.79% at -40 C, 1.98 V, 5.0 V) and ff_hot (0.263%
+at 85 C, 1.62 V, 5.0 V). In the ss_cold run at VBAT 5.0 V, one cycle's input charge in the
+-5 mV run was 1.1% off the cycle with the same decision and chop state, and the fit's residual
+was 1,384 uV against about 300 elsewhere, so the worst figures may come from the charge run and
+not from the circuit. The row stays open with these figures.
+
+The model against the transistors at +25 mV (row ``model_agreement``) then read 0.145% FS at tt,
+0.091% at ss_cold and 0.309% at ff_hot, against 0.2%. The model reads low at every corner, by
+0.18% of the reading at ss_cold, 0.29% at tt and 0.62% at ff_hot, so the whole modulator has
+more gain than the ratio of the input and DAC charges into held summing nodes, and the
+difference grows with temperature. The decision-pattern loop fit had read 0.3% high at tt
+(gap 0.109%). What the held summing nodes leave out (ota1's virtual ground at its own common
+mode, about 40 mV below VCMI, and the charge that stays on the input parasitics) has not been
+measured yet. The row stays open at ff_hot.
+
+Other parameter runs
+--------------------
+
+- The OTA deck's transient with 1e12 H closing inductors stopped on "timestep too small" at
+  85 C and -40 C. With 1 MH it failed again with the planted ota1 fault, so the slew and time
+  constant come from their own deck (``bench/model_slew.sp``) closed through 1 Gohm.
+- A per-cycle fit of the second integrator left 14 to 27 mV of residual, so its gains come from
+  ota2's closed loop at 1 kHz, and only their signs from a transient.
+- The output swing read after a saturating step did not repeat (ota1 1.50 V, then 0.64 V at
+  ss_cold on the same network). The model therefore has no output clipping, and its recovery
+  figure measures only the loop's memory of an input beyond full scale.
+- An input gain that depended on the decision fitted 0.2% at 27 C and 2.5 to 3.3% at 85 C in
+  the swept-input fit. Put into the model it cut the SNDR to 69 dB at tt. It was left out and
+  has not been measured with the charge runs.
+- One transient cycle for each trim code differed by 0.9% between two cycles at the same code.
+  The trim table comes from .ac currents at code 0, each single bit, and codes 32, 63 and 31
+  instead, which add up within 26 ppm at tt.
+
+Decimator hold slack at the fast corner
+---------------------------------------
+
+The first flow run left 0.09 ns of hold slack at the fast corner, on the self-loop of
+``comb2_delay[24]`` through its enable multiplexer, because the repair stopped at its 0.1 ns
+target. ``HOLD_SLACK_MARGIN`` is now 0.2 ns, and the flow gives 0.184 ns of hold slack with
+297 ns of setup slack (``signoff sim`` of ``flow`` at tt).
+
+Bitstream unknown after reset release
+-------------------------------------
+
+The decimator takes bs at the first falling edge after rst_n rises, and no later reset clears
+the integrators. In the first reset test bs was still floating at that edge, and the X stayed in
+the integrators until the next reset (3,075 unknown outputs). bs must be driven from the release
+on, as BS is by the macro once READY is high. The reset test now drives it from the release, and
+the integrators' reset holds while bs is unknown before it.
+
 Run time over its budget
 ------------------------
 

@@ -20,15 +20,18 @@ mismatch. The bitstream leaves on one pin, and the reading is the bitstream mean
 
 ## Results
 
-Every figure below is a transistor-level simulation in ngspice 45 from the clean-clone CI run
-of 2026-12-20 described under Run times (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF
-OPEN: every row that failed is on the pending list, and the one measured miss is
-`dac_exclusive_startup`). The front end (sampler, HA, HB and CHD level
+The transistor-level figures below are ngspice 45 simulations from the clean-clone CI run of
+2026-12-20 described under Run times (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF
+OPEN: every row that failed is on the pending list, and the measured misses are `gain_error`,
+`model_agreement` at ff_hot and `dac_exclusive_startup`). The front end (sampler, HA, HB and CHD level
 shifters, chop_in and chop_out) is drawn, and every bench whose deck holds it simulates its
 Magic extraction with coupling capacitance: `offset`, `modulator`, `linearity`, `input_cm`,
 `startup`, `ota1_loop`, `ota1_settling` and `dac_phases`. Those figures are marked extracted;
 the other blocks in them, and every other bench, are schematic with junction areas and the
-estimated wire loads of `circuit/wires.sp`. The model, decimator and trim do not exist yet.
+estimated wire loads of `circuit/wires.sp`. Figures marked model come from the real-number
+model (`model/drum_gauge_model.sv`) with parameters that `bench/model.py` takes from block
+simulations at the same corner, and figures marked logic from the decimator's own benches.
+The datasheet, `doc/datasheet.rst`, describes the macro for its user.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
@@ -37,6 +40,15 @@ estimated wire loads of `circuit/wires.sp`. The model, decimator and trim do not
 | Gain spread over common mode, no mismatch | 0.1% | 0.010% | 0.034% | 0.008% | extracted, `offset` (calibrate = 1) |
 | Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.091% | 0.091% | 0.055% | extracted, `modulator` |
 | Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.064% | | | extracted, `linearity` |
+| Model against transistors at +25 mV | 0.2% FS | 0.145% | 0.091% | 0.309% (open) | model and extracted, `modulator` |
+| Peak SNDR in 1 kHz, estimate | 80 dB | 87.0 dB | 88.6 dB | 85.7 dB | model, `model` |
+| Gain error after the 27 C trim, worst of 8 points | 0.25% | 0.241% | 1.79% (open) | 0.263% (open) | model, `model` |
+| Reading error at +-50 mV, codes 0 and 63, against the model's own gain | 0.5% FS | 0.052% | 0.050% | 0.068% | model, `model` |
+| Cycles to recover from +-60 mV (no output clipping in the model) | 256 | 0 | 0 | 0 | model, `model` |
+| Decimator failed checks around the model | 0 | 0 | | | logic, `decimator` |
+| Decimator unknown outputs after reset | 0 | 0 | | | logic, `reset` |
+| Decimator setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 297.3 / 0.184 ns | | | logic, `flow` |
+| Decimator routing, DRC and antenna violations | 0 | 0 | | | logic, `flow` |
 | Power, VDD and VBAT | 1.1 mW | 0.496 mW | 0.309 mW | 0.834 mW | extracted, `modulator` |
 | ota1 phase margin, real load | 60 deg | 96.4 | 97.7 | 95.4 | extracted, `ota1_loop` |
 | ota1 CM-loop phase margin, real load | 60 deg | 74.1 | 75.9 | 72.4 | extracted, `ota1_loop` |
@@ -89,7 +101,16 @@ make layout  # draws the front end into build/layout/front_end.gds (every target
 make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 7 minutes)
 make test    # unit tests, then signoff run on every configuration in signoff/
 make crossed # each block's shortest bench at six crossed corners, outside CI (about 11 minutes on 2 cores)
+make model   # the real-number model alone from model/tt.params at +25 mV (seconds)
+make trim SHUNT_ERROR_PCT=3   # production trim on the model and decimator, word in build/trim/gain_word.txt
+make decimator   # the decimator's bench around the model and its reset test in Icarus (seconds)
+make flow    # the decimator through the stock OpenROAD flow (about 3 minutes on 2 cores)
+make model-params   # regenerate model/tt.params and doc/model_spectrum.png from block simulations at tt
 ```
+
+`make sim` prints the cycles done every 20 cycles while ngspice runs. The model and the
+decimator need Icarus Verilog (`iverilog`, `vvp`), the flow needs Yosys, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME`, and the plot scripts need matplotlib.
 
 `make bench BENCH=offset CORNER=ss_cold` runs one bench at one corner. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -156,8 +177,13 @@ The current whole-modulator run at tt takes 6.2 CPU minutes with `trtol=20`, aga
 | signoff/ | The sign-off configuration, the copy of the locked limits, and the pending list |
 | layout/ | The Magic Tcl script that draws the front end from the kit's device generators, and the script of its picture |
 | crossed/ | The crossed-corner configuration, outside CI, and the converter of its table |
-| tests/ | Unit tests of the figure scripts, the offset bench's known-offset test, and the planted faults |
-| doc/ | Design review table, failure notes, crossed-corner results and the front end's picture |
+| model/ | The real-number model, its run harness, the generated parameters at tt and the spectrum plot script |
+| rtl/ | The sinc3 decimator |
+| tb/ | The decimator's testbench around the model, its reset test and their runner |
+| flow/ | The decimator's OpenROAD flow configuration, constraints and script |
+| trim/ | The production trim on the model and decimator, and its arithmetic |
+| tests/ | Unit tests of the figure scripts, the fits, the trim and the flow reader, the offset bench's known-offset test, and the planted faults |
+| doc/ | Datasheet, design review table, failure notes, crossed-corner results, plots and their scripts |
 
 The design review and how each finding is covered are in `doc/design_review.rst`, the design
 failures met so far, with their causes and fixes, in `doc/failures.rst`, and the crossed corners
