@@ -464,3 +464,14 @@ Of the four offset samples run both ways (tt and ss_cold, samples 1 and 2), thre
 over the first ten cycles and 6.3 uV between the halves of the window, where ``trtol=20`` gave
 12.0 uV with the slope flat from the second cycle. The cause of that one difference is not
 found; both are within the 150 uV row.
+
+With the real-number model, the decimator and its flow, ``.ci/run`` on a clean clone took 40.9
+minutes and 265.0 CPU minutes on 8 cores (commit ea5a1bb), over the 200 CPU minutes that any
+machine allows and over the 30 minutes that CI aims at. The model bench took 91.1 CPU minutes
+in its 27 runs, 86 to 568 CPU seconds each, and the modulator bench's model part 9.6. Under the load of the whole run a model-bench run took
+about 40% more CPU than alone (86 against 61 seconds at tt), and the runs at 85 C with VBAT
+5.0 V stalled at the first clock edge of the charge run (314 to 568 CPU seconds). Gear
+integration in the charge deck, tried once, read the input-to-DAC ratio 0.5% lower at tt
+(13.233 against 13.296), took 35 in place of 22 CPU seconds a run and did not remove the stall
+at ff_hot, so it was not taken.
+

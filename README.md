@@ -148,25 +148,32 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-20 on 8 cores, took 18.4 minutes of
-wall time and 123.0 CPU minutes summed over processes (user 122.3, sys 0.7): the whole of
-`make test`, with the extracted front end. On the same machine and under the same load, the
-whole-modulator run at tt of the last landed release (commit 61f31f0) took 8.1 CPU minutes (7.67
-with the machine idle), so this machine is of the fast kind, about 14% slower than one on which
-that run takes 7.1 CPU minutes. Scaled so, the budget of 100 CPU minutes there is about 114
-here, and `make test` is about 8% over it; `signoff/pending` lists this as `run_time`. The
-attempts so far are in `doc/failures.rst` (Run time over its budget).
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-20 on 8 cores at commit ea5a1bb,
+took 40.9 minutes of wall time and 265.0 CPU minutes summed over processes (user 262.3, sys
+2.7): the whole of `make test`, with the extracted front end, the model, the decimator and its
+flow. That is over the 200 CPU minutes allowed on any machine and over the 30 minutes that CI
+aims at, and on a 2-core machine of the same kind it would take about 133 minutes.
+`signoff/pending` lists this as `run_time`, and the attempts are in `doc/failures.rst` (Run
+time over its budget). This machine is of the fast kind: the whole-modulator run at tt of
+release 61f31f0 took 8.1 CPU minutes here under load, against 7.1 on the machine where the
+budget is 100 CPU minutes, so the budget here is about 114.
 
-Where the CPU minutes went in that run: the offset bench about 40 (18 mismatch samples of four
-common modes at about 1.6 minutes each, and the three gain-spread runs at `reltol=1e-4`, 11),
-the whole modulator 18 (5.7 to 6.2 a corner) and linearity about 18 (three 280-cycle runs),
-the chopper-slip bench 20 (18 runs of 300 cycles), the settling bench 9, and about 23 for the
-other benches, the front end's configuration, the layout and the unit tests. On a 2-core
-machine of the same kind the same work would take about 62 minutes of wall time. The figures
-in the table above are the same in this run as in the run that first gave them.
+Where the CPU minutes went: the model bench 91.1 (27 runs, each simulating its blocks at the
+point and, away from the corner's own point, again at the 27 C trim point, 86 to 568 CPU seconds
+a run) and the modulator bench's model part 9.6, both summed from the benches' own reports.
+The rest of the rise over the 123.0 CPU minutes of the run before the model, 41 CPU minutes, is
+the decimator's flow, the reruns of the two new planted faults, the new unit tests and every
+bench running slower under the heavier load (a model-bench run at tt took 86 CPU seconds in CI
+and 61 alone); it was not split further. In the run before the model the offset bench took
+about 40, the whole modulator 18, linearity 18, the chopper-slip bench 20 and the settling bench
+9. The charge runs of the model bench stall at the first clock edge at 85 C with VBAT 5.0 V
+(314 to 568 CPU seconds a run against about 150). The transistor figures in the table above
+are the same in this run as in the run before the model, and the model figures the same as in
+the `signoff sim` runs of each corner that first gave them.
 
-The current whole-modulator run at tt takes 6.2 CPU minutes with `trtol=20`, against the plan's
-10 minutes; the bench limit is 45 minutes. The circuit has 434 MOSFETs.
+The whole-modulator run at tt takes about 6 CPU minutes alone with `trtol=20`, against the
+plan's 10 minutes, and a model-bench run at tt 61 CPU seconds alone. The circuit has 434
+MOSFETs.
 
 ## Files
 
