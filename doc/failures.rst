@@ -380,7 +380,10 @@ more gain than the ratio of the input and DAC charges into held summing nodes, a
 difference grows with temperature. The decision-pattern loop fit had read 0.3% high at tt
 (gap 0.109%). What the held summing nodes leave out (ota1's virtual ground at its own common
 mode, about 40 mV below VCMI, and the charge that stays on the input parasitics) has not been
-measured yet. The row stays open at ff_hot.
+measured yet. One run at tt with the summing nodes held 40 mV below VCMI, near ota1's input
+common mode in operation, read an input-to-DAC ratio of 3.56 against 13.30, a change far too
+large for the shift, so that run did not serve and its cause was not found. The row stays open
+at ff_hot.
 
 Other parameter runs
 --------------------
