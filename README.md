@@ -156,7 +156,9 @@ aims at, and on a 2-core machine of the same kind it would take about 133 minute
 `signoff/pending` lists this as `run_time`, and the attempts are in `doc/failures.rst` (Run
 time over its budget). This machine is of the fast kind: the whole-modulator run at tt of
 release 61f31f0 took 8.1 CPU minutes here under load, against 7.1 on the machine where the
-budget is 100 CPU minutes, so the budget here is about 114.
+budget is 100 CPU minutes, so the budget here is about 114. A second clean-clone run, at commit
+db56e0b with nothing else running on the machine, took 36.9 minutes and 233.2 CPU minutes with
+the same verdicts.
 
 Where the CPU minutes went: the model bench 91.1 (27 runs, each simulating its blocks at the
 point and, away from the corner's own point, again at the 27 C trim point, 86 to 568 CPU seconds
