@@ -369,7 +369,6 @@ def block_parameters(env, point, folder, label="model"):
     fit = fit_charge(os.path.join(folder, "charge_plus", "charge.txt"),
                       os.path.join(folder, "charge_minus", "charge.txt"), cf1)
     sign2, sign_dac2 = second_signs(os.path.join(folder, "second", "second.txt"))
-    fit["gain2"], fit["dac2_v"] = sign2, sign_dac2
     cs1_over_cf1 = abs(fit["gain1"]) / 2
     cd1_over_cf1 = abs(fit["dac1_v"]) / (2 * VREF_DIFF)
     cs2_over_cf2 = ota["ota2_input_gain"]
@@ -379,8 +378,8 @@ def block_parameters(env, point, folder, label="model"):
         "dac1_v": fit["dac1_v"], "cs_f": cs,
         # The second integrator's gains come from ota2's closed loop, which uses its own
         # capacitor units, with their signs from its charge run.
-        "gain2": math.copysign(cs2_over_cf2, fit["gain2"]),
-        "dac2_v": math.copysign(2 * VREF_DIFF * cd2_over_cf2, fit["dac2_v"]),
+        "gain2": sign2 * cs2_over_cf2,
+        "dac2_v": sign_dac2 * 2 * VREF_DIFF * cd2_over_cf2,
         "cs1_over_cf1": cs1_over_cf1, "cd1_over_cf1": cd1_over_cf1, "cs2_over_cf2": cs2_over_cf2,
         "cd2_over_cf2": cd2_over_cf2,
         "ota1_gain": ota["ota1_dc_gain"], "ota1_tau_s": ota["ota1_tau_s"],
@@ -485,9 +484,11 @@ def sinc3_words(bits, osr=OSR, shift=WORD_SHIFT):
 
 
 def words_mean_mv(words):
-    if not words:
-        raise measure.MeasureError("no decimator words")
-    return sum(words) / len(words) / 32768 * measure.DAC_LEVEL_MV
+    """Mean reading of decimator words at code 32, by the trim's own arithmetic."""
+    try:
+        return load_gain_word().reading_mv(words)
+    except ValueError as error:
+        raise measure.MeasureError(str(error)) from None
 
 
 def blackman_harris(length):
