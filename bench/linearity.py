@@ -29,6 +29,11 @@ def main():
         print(f"point {vin:+.0f} mV: mean {mean:.5f}, reading {measure.reading_mv(mean):.4f} mV")
     print(f"nonlinearity_pct_fs = {measure.nonlinearity_pct_fs(points):.4f}")
 
+    # DAC/BS agreement and BS timing over the three runs
+    timing = [modulator.report_timing(results[vin], f"point {vin:+.0f} mV") for vin in INPUTS_MV]
+    print(f"dac_disagreements = {sum(count for count, _ in timing)}")
+    print(f"bs_delay_ns = {max(delay for _, delay in timing):.2f}")
+
 
 if __name__ == "__main__":
     main()

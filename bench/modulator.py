@@ -63,22 +63,28 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 * damped trapezoidal rule, and trtol = 20 to let the step grow between edges, as in the offset
 * deck. Device bypass is not used: it ran a third faster but read 0.34 mV at zero input.
 .options klu xmu=0.45 trtol=20
-.save v(bs) v(clk) i(VDD) i(VBAT) {probes}
+.save v(bs) v(clk) v(xdut.dph) v(xdut.dnh) i(VDD) i(VBAT) {probes}
 .tran 10n {stop} 0 50n
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
 meas tran vdd_current avg i(VDD) from={window_start} to={window_stop}
 meas tran vbat_current avg i(VBAT) from={window_start} to={window_stop}
 echo "vdd_current_a = $&vdd_current"
 echo "vbat_current_a = $&vbat_current"
-wrdata {waves} v(bs) {probes}
+wrdata {waves} {waves_columns}
 .endc
 .end
 """
 
 PROBES = "v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.ready)"
+WAVES = ["v(bs)", "v(clk)", "v(xdut.dph)", "v(xdut.dnh)"]
+
+# The first cycle follows the operating point, where the comparator's latch sits at mid-rail.
+JUDGED_FROM = 1
 
 
 def trim_lines(code, vdd):
@@ -143,7 +149,8 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
         first_rise=FIRST_RISE, trim=trim_lines(trim_code, vdd), probes=PROBES,
         stop=FIRST_RISE + CYCLES * PERIOD + 0.1e-6,
         window_start=FIRST_RISE + measure.START_CYCLES * PERIOD,
-        window_stop=FIRST_RISE + CYCLES * PERIOD, waves="waves.txt")
+        window_stop=FIRST_RISE + CYCLES * PERIOD, waves="waves.txt",
+        waves_columns=" ".join(WAVES + PROBES.split()))
     with open(os.path.join(folder, "modulator.sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -170,15 +177,35 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
                 figures[name] = float(value)
             except ValueError:
                 raise SystemExit(f"modulator {tag}: measure {name} failed, see {folder}/ngspice.log")
-    rows = measure.read_columns(os.path.join(folder, "waves.txt"), 2)
-    times, levels = [row[0] for row in rows], [row[1] for row in rows]
-    # BS moves just after CLK rises, so sample it where CLK falls.
-    bits = measure.sample_bits(times, levels, FIRST_RISE + PERIOD / 2, PERIOD, CYCLES, vdd / 2)
+    try:
+        figures.update(waveform_figures(os.path.join(folder, "waves.txt"), vdd, vbat))
+    except measure.MeasureError as error:
+        raise SystemExit(f"modulator {tag}: {error}")
     figures["power_mw"] = -(vdd * figures["vdd_current_a"] + vbat * figures["vbat_current_a"]) * 1e3
-    figures["mean"] = measure.sinc2_mean(bits)
-    figures["bits"] = bits
+    figures["mean"] = measure.sinc2_mean(figures["bits"])
     figures["cpu_minutes"] = cpu_minutes
     return figures
+
+
+def waveform_figures(path, vdd, vbat):
+    """Bits, DAC/BS disagreements, gate delays and BS delays from a run's waves file."""
+    waves = measure.read_named_columns(path, WAVES)
+    times, clock, bs = waves["time"], waves["v(clk)"], waves["v(bs)"]
+
+    # BS moves just after CLK rises, so sample it where CLK falls.
+    bits = measure.sample_bits(times, bs, FIRST_RISE + PERIOD / 2, PERIOD, CYCLES, vdd / 2)
+
+    # DAC gates against BS, and BS timing
+    disagreements, gate_delays = measure.dac_disagreements(
+        times, clock, bs, waves["v(xdut.dph)"], waves["v(xdut.dnh)"], vdd, vbat, first=JUDGED_FROM)
+    if {phase for _, phase, _ in gate_delays} != {"phase 1", "phase 2"}:
+        raise measure.MeasureError("no DAC gate rises before its window in one phase, so its window is not checked")
+    latest = {}
+    for cycle, phase, delay in gate_delays:
+        if phase not in latest or delay > latest[phase][1]:
+            latest[phase] = (cycle, delay)
+    return {"bits": bits, "disagreements": disagreements, "gate_delays": latest,
+            "bs_delays": measure.bs_delays(times, clock, bs, vdd, first=JUDGED_FROM)}
 
 
 def model_reading(vin_mv, cycles=CYCLES):
@@ -196,6 +223,20 @@ def model_reading(vin_mv, cycles=CYCLES):
     return measure.sinc2_mean(bits["plus25"]), cpu + compile_cpu + run_cpu
 
 
+def report_timing(result, tag):
+    """Print the DAC/BS disagreements and the longest BS delays; return the count and the worst delay in ns."""
+    for cycle, reason in result["disagreements"]:
+        print(f"{tag}: disagreement in cycle {cycle}, {reason}")
+    longest = sorted(result["bs_delays"], key=lambda item: item[1], reverse=True)[:5]
+    listed = ", ".join(f"{delay * 1e9:.2f} ns (cycle {cycle})" for cycle, delay in longest)
+    print(f"{tag}: {len(result['bs_delays'])} changes of BS, the longest after CLK rose {listed}")
+    for phase, edge in (("phase 1", "rose"), ("phase 2", "fell")):
+        cycle, delay = result["gate_delays"][phase]
+        print(f"{tag}: latest {phase} DAC gate {delay * 1e9:.2f} ns after CLK {edge} (cycle {cycle})")
+    _, delay = measure.worst_delay(result["bs_delays"])
+    return len(result["disagreements"]), delay * 1e9
+
+
 def main():
     env = environment()
     vbat = float(env["SIGNOFF_VBAT"])
@@ -207,6 +248,9 @@ def main():
     print(f"error_pct_fs = {abs(measure.error_pct_fs(result['mean'], vin_mv)):.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"cpu_minutes = {result['cpu_minutes']:.2f}")
+    disagreements, delay_ns = report_timing(result, "modulator plus25")
+    print(f"dac_disagreements = {disagreements}")
+    print(f"bs_delay_ns = {delay_ns:.2f}")
 
     # Model at the same input
     try:
