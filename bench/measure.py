@@ -10,10 +10,9 @@ WINDOW = 256
 START_CYCLES = 24
 
 # DAC gate windows and levels
-# The gates rise up to about 55 ns after a CLK edge (gap and level shifter), and later after a slow
-# decision, so each phase is judged from 100 ns after its edge. A gate can begin to fall within the
-# solver step that carries the next edge, so the window stops 5 ns short of it. A gate is high above
-# VBAT - 0.5 V and off below 0.5 V.
+# The gates rise up to 65 ns after a CLK edge at ss_cold (gap and level shifter), so each phase
+# is judged from 100 ns after its edge. A gate can begin to fall within the solver step that
+# carries the next edge, so the window stops 5 ns short of it.
 DAC_WINDOW_DELAY = 100e-9
 DAC_WINDOW_END = 5e-9
 GATE_LOW_V = 0.5
