@@ -248,7 +248,7 @@ def main():
     print(f"error_pct_fs = {abs(measure.error_pct_fs(result['mean'], vin_mv)):.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"cpu_minutes = {result['cpu_minutes']:.2f}")
-    disagreements, delay_ns = report_timing(result, "modulator plus25")
+    disagreements, delay_ns = report_timing(result, f"modulator at {vin_mv:+g} mV")
     print(f"dac_disagreements = {disagreements}")
     print(f"bs_delay_ns = {delay_ns:.2f}")
 
