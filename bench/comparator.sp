@@ -1,14 +1,8 @@
-comparator decisions at small inputs
-
-* The comparator is strobed by clock_gen on a 1 MHz clock and drives clock_gen's
-* DAC gates and the BS pin load. Its inputs sit at VDD/2, where the second
-* integrator's common-mode feedback holds them, behind 3 kohm (about 1/gm of
-* ota2) and the wire estimate. The input changes sign every cycle and shrinks
-* from 20 mV to 10 uV, so each decision follows an opposite one.
+comparator decisions at its own trip point
 
 * Tighten the tolerances well below the smallest input, since the default
 * reltol of 1e-3 allows about 1 mV of error at VDD/2.
-.option reltol=1e-6 vntol=1e-8
+.option reltol=1e-6 vntol=1e-8 klu
 
 * Ramp the supply up before the first strobe rather than start from an operating
 * point, which finds the latch only through ngspice's transient fallback.
@@ -22,12 +16,8 @@ RCLK clock clk 50
 VRDY rdys 0 PWL(0 0 0.3u {vdd})
 RRDY rdys ready 50
 
-* differential input, each value set 300 ns before its strobe
-VIN vin 0 PWL(0 20m 0.2u 20m 0.201u 20m
-+ 1.2u 20m 1.201u -20m 2.2u -20m 2.201u 10m 3.2u 10m 3.201u -10m
-+ 4.2u -10m 4.201u 3m 5.2u 3m 5.201u -3m 6.2u -3m 6.201u 1m 7.2u 1m 7.201u -1m
-+ 8.2u -1m 8.201u 0.3m 9.2u 0.3m 9.201u -0.3m 10.2u -0.3m 10.201u 0.1m 11.2u 0.1m 11.201u -0.1m
-+ 12.2u -0.1m 12.201u 30u 13.2u 30u 13.201u -30u 14.2u -30u 14.201u 10u 15.2u 10u 15.201u -10u)
+* differential input at VDD/2 behind 3 kohm (about 1/gm of ota2)
+VIN vin 0 dc 0
 VCM cm 0 {vdd/2}
 ESP inps cm vin 0 0.5
 ESN inns cm vin 0 -0.5
@@ -48,85 +38,373 @@ CP2E p2e 0 120f
 
 .include circuit/wires.sp
 
-.save v(vdd) v(clk) v(strobe) v(d) v(db) v(bs) v(p1) v(vin)
-.tran 0.1n 16u 0 2n
+.save v(vdd) v(clk) v(strobe) v(p1) v(d) v(db) v(bs) v(xdut.sp) v(xdut.sn)
+* Steps of at most 5 ns between edges, where nothing moves. The edges take
+* steps of picoseconds at this reltol anyway.
+.tran 0.1n 48.6u 0 5n
 
 .control
 set num_threads=1
-run
-let vh = v(vdd)[length(v(vdd)) - 1] / 2
-let count = 16
 
-* judge every decision from D 300 ns after its strobe
-let wrong = 0
-let wrong_max = 0
-let resolve_max = 0
-let bs_max = 0
-let p1_margin = 1000
-let previous = 0
-let k = 0
-while k < count
-  let tk = 0.5u + k * 1u
-  let tsample = tk + 300n
-  let tstart = tk - 50n
-  let tinput = tk - 10n
-  meas tran vink find v(vin) at=$&tinput
-  meas tran dk find v(d) at=$&tsample
-  meas tran dbk find v(db) at=$&tsample
-  let decided = dk gt vh
-  let expected = vink gt 0
-  let flipped = decided ne previous
+* The run is one transient, stopped 300 ns before each strobe to set the next
+* input. The first three strobes take +50, -50 and +50 mV. A search then finds
+* the trip point after either held bit (the history), and each trip point is
+* tested 1 uV past it, toward the opposite decision, and exactly at it.
 
-  * times of the strobe, the clock, the decision, BS and P1 from the samples
-  let late = time gt tstart
-  let tclk = vecmin(time + 1 - late * (v(clk) gt vh))
-  let tstrobe = vecmin(time + 1 - late * (v(strobe) gt vh))
-  let tp1 = vecmin(time + 1 - late * (v(p1) gt vh))
-  if decided
-    let tout = vecmin(time + 1 - late * (v(d) gt vh))
-    let tbs = vecmin(time + 1 - late * (v(bs) gt vh))
-  else
-    let tout = vecmin(time + 1 - late * (v(db) gt vh))
-    let tbs = vecmin(time + 1 - late * (v(bs) lt vh))
+* work plot, SP - SN on a 50 ps grid from each CLK edge
+setplot new
+set work = $curplot
+let grid = 50e-12
+let span = 800
+let slots = 48
+let index = vector(span)
+let grid_time = index * grid
+setscale grid_time
+
+* search ends when opposite decisions lie within 0.2 uV
+let close = 0.2e-6
+let nudge = 0.05e-6
+let large = 20e-3
+let start_input = 50e-3
+
+* cycle records, history 2 after the ramp
+* roles: 1 large input, 2 search probe, 3 1 uV past the trip point, 4 at it
+let input = vector(slots) * 0
+let history = vector(slots) * 0 + 2
+let bit = vector(slots) * 0
+let role = vector(slots) * 0
+let input[0] = start_input
+let input[1] = -start_input
+let input[2] = start_input
+let role[0] = 1
+let role[1] = 1
+let role[2] = 1
+
+* search state of each history: bracket, last two probes and their SP - SN
+foreach hname 0 1
+  foreach name lo hi haslo hashi count done trip xa_own xb_own ba_own bb_own
+    let {$name}_{$hname} = 0
   end
-  let resolve = (tout - tstrobe) * 1e9
-  let bs_delay = (tbs - tclk) * 1e9
-  let margin = (tp1 - tout) * 1e9
+  foreach name ya_own yb_own
+    let {$name}_{$hname} = index * 0
+  end
+  let tests_{$hname} = 2
+end
+let y_last = index * 0
+let y_before = index * 0
+let x_last = 0
+let x_before = 0
+let broken = 0
+alter vin dc = input[0]
 
-  * only a decision that changed state has an edge to time
-  if decided ne expected
-    let wrong_uv = abs(vink) * 1e6
-    if abs(vink) ge 1e-3
-      let wrong = wrong + 1
-    end
-    if wrong_uv > wrong_max
-      let wrong_max = wrong_uv
-    end
-    echo "decision $&k: input $&vink V, D $&dk DB $&dbk, wrong"
+let k = 1
+let finished = 0
+while finished = 0
+  let stop_at = 0.2e-6 + k * 1e-6
+  delete all
+  stop when time > $&stop_at
+  if k = 1
+    run
+    set run_plot = $curplot
   else
-    if flipped * (k > 0)
-      if resolve > resolve_max
-        let resolve_max = resolve
-      end
-      if bs_delay > bs_max
-        let bs_max = bs_delay
-      end
-      if margin < p1_margin
-        let p1_margin = margin
-      end
-      echo "decision $&k: input $&vink V, D $&dk DB $&dbk, resolved in $&resolve ns, BS after $&bs_delay ns, $&margin ns before P1"
+    resume
+  end
+
+  * held bit, SP - SN of the last strobe
+  setplot $run_plot
+  let n = length(time)
+  let vh_now = v(vdd)[n - 1] / 2
+  let held_now = v(bs)[n - 1] gt vh_now
+  let difference = v(xdut.sp) - v(xdut.sn)
+  setplot $work
+  let vh = {$run_plot}.vh_now
+  let linear = vh / 3
+  let held = {$run_plot}.held_now
+  let grid_time = index * grid + 0.5e-6 + (k - 1) * 1e-6
+  setscale grid_time
+  let y = interpolate({$run_plot}.difference)
+  let history[k] = held
+
+  * bit of the split, or the held bit without one
+  let over = abs(y) gt vh
+  let split = vecmin(index + span * (1 - over))
+  if split < span
+    let decided = y[split] lt 0
+  else
+    let decided = held
+  end
+  let cycle = k - 1
+  let bit[cycle] = decided
+  let x = input[cycle]
+  let h = history[cycle]
+  let r = role[cycle]
+  echo "strobe $&cycle: input $&x V after $&h, bit $&decided"
+
+  * add the decision to its history
+  if (h < 2) & (r < 3)
+    if h = 1
+      set hname = 1
     else
-      echo "decision $&k: input $&vink V, D $&dk DB $&dbk, right but unchanged, not timed"
+      set hname = 0
+    end
+    foreach name lo hi haslo hashi count done trip xa_own xb_own ba_own bb_own ya_own yb_own
+      let {$name} = {$name}_{$hname}
+    end
+    let count = count + 1
+    let yb_own = ya_own
+    let xb_own = xa_own
+    let ya_own = y
+    let xa_own = x
+    let bb_own = ba_own
+    let ba_own = decided
+    if decided
+      if (hashi = 0) | (x < hi)
+        let hi = x
+        let hashi = 1
+      end
+    else
+      if (haslo = 0) | (x > lo)
+        let lo = x
+        let haslo = 1
+      end
+    end
+    if haslo & hashi
+      if hi <= lo
+        let broken = 1
+      end
+      if (hi - lo < close) & (done = 0)
+        let done = 1
+        let trip = (lo + hi) / 2
+        echo "trip point after a $hname: $&trip V"
+      end
+    end
+    foreach name lo hi haslo hashi count done trip xa_own xb_own ba_own bb_own ya_own yb_own
+      let {$name}_{$hname} = {$name}
     end
   end
-  let previous = decided
-  let k = k + 1
+  let y_before = y_last
+  let x_before = x_last
+  let y_last = y
+  let x_last = x
+
+  * load the held history
+  if held
+    set hname = 1
+    let other_work = (done_0 eq 0) | (tests_0 gt 0)
+  else
+    set hname = 0
+    let other_work = (done_1 eq 0) | (tests_1 gt 0)
+  end
+  foreach name lo hi haslo hashi count done trip tests xa_own xb_own ba_own bb_own ya_own yb_own
+    let {$name} = {$name}_{$hname}
+  end
+
+  * choose the next input
+  let next = 0
+  let next_role = 0
+  if (broken = 1) | (k >= slots - 1)
+    let finished = 1
+  else
+    if done = 0
+      * Take the secant of SP - SN through this history's last two probes (the
+      * last two of either history while it has fewer) at the last grid point
+      * where both are still linear. The secant's zero moves toward the trip
+      * point for some nanoseconds after the strobe, so a closer pair, which
+      * stays linear longer, estimates better.
+      if count >= 2
+        let ya = ya_own
+        let yb = yb_own
+        let xa = xa_own
+        let xb = xb_own
+      else
+        let ya = y_last
+        let yb = y_before
+        let xa = x_last
+        let xb = x_before
+      end
+      let both = (abs(ya) lt linear) * (abs(yb) lt linear)
+      let reach = vecmin(index + span * both) - 1
+      let next = (lo + hi) / 2
+      let secant = 0
+      if reach >= 0
+        let gap = yb[reach] - ya[reach]
+        if abs(gap) > 1e-9
+          let next = xa - ya[reach] * (xb - xa) / gap
+          let secant = 1
+        end
+      end
+      if haslo & hashi
+        * Where the last two probes fell on one side, their estimate falls
+        * short on that side too, so go past it by a twentieth of the older
+        * probe's distance. Otherwise go 0.05 uV past it toward the far end of
+        * the bracket, so that the next decision can close it. Keep 1/32 of
+        * the bracket from either end, so that every decision shrinks it.
+        let width = hi - lo
+        if secant = 0
+          let next = (lo + hi) / 2
+        end
+        if (count >= 2) & (ba_own = bb_own)
+          let next = next + (1 - 2 * ba_own) * abs(xb_own - next) / 20
+        else
+          let next = next + nudge * (1 - 2 * ((next - lo) gt (hi - next)))
+        end
+        if next < lo + width / 32
+          let next = lo + width / 32
+        end
+        if next > hi - width / 32
+          let next = hi - width / 32
+        end
+      else
+        if haslo & ((secant = 0) | (next <= lo))
+          let next = lo + large
+        end
+        if hashi & ((secant = 0) | (next >= hi))
+          let next = hi - large
+        end
+      end
+      let next_role = 2
+    else
+      if tests > 0
+        if tests = 2
+          let next = trip + 1e-6 * (1 - 2 * held)
+          let next_role = 3
+        else
+          let next = trip
+          let next_role = 4
+        end
+        let tests_{$hname} = tests - 1
+      else
+        if other_work
+          let next = trip + large * (1 - 2 * held)
+          let next_role = 1
+        else
+          let finished = 1
+        end
+      end
+    end
+  end
+
+  if finished = 0
+    if k > 2
+      let input[k] = next
+      let role[k] = next_role
+    end
+    alter vin dc = input[k]
+    let k = k + 1
+  end
 end
 
-echo "wrong_decisions = $&wrong"
-echo "wrong_max_uv = $&wrong_max"
-echo "resolve_ns = $&resolve_max"
-echo "bs_delay_ns = $&bs_max"
-echo "p1_margin_ns = $&p1_margin"
+* finish the last cycle, up to the next strobe
+let cycles = k
+let last_cycle = k - 1
+let stop_at = 0.5e-6 + cycles * 1e-6 + 1e-9
+delete all
+stop when time > $&stop_at
+resume
+echo "search ended after $&cycles strobes"
+
+* Each cycle runs from one CLK rise to the next. The split is the first time
+* after STROBE rises at which |SP - SN| exceeds VDD/2. D, DB and BS are timed
+* by their last crossing of VDD/2 in the cycle, and sampled 20 ns before each
+* phase ends. comparator_post.py takes a decision as complete at the later of
+* the split and those crossings, its margin as P1 rising through VDD/2 less
+* that time, and BS delay from CLK rising through VDD/2 to BS crossing VDD/2
+* for a changed bit, or to the split for a kept one.
+setplot $run_plot
+let n = length(time)
+let vh = {$work}.vh
+let points = vector(n)
+let pairs = vector(n - 1)
+let gap = time[1, n - 1] - time[0, n - 2]
+let magnitude = abs(v(xdut.sp) - v(xdut.sn))
+let cycles = {$work}.cycles
+let t_clk = vector(cycles) * 0
+let t_strobe = vector(cycles) * 0
+let t_p1 = vector(cycles) * 0
+let t_split = vector(cycles) * 0
+let split_bit = vector(cycles) * 0
+let t_d = vector(cycles) * 0
+let t_db = vector(cycles) * 0
+let t_bs = vector(cycles) * 0
+let d_p1 = vector(cycles) * 0
+let db_p1 = vector(cycles) * 0
+let bs_p1 = vector(cycles) * 0
+let d_p2 = vector(cycles) * 0
+let db_p2 = vector(cycles) * 0
+let bs_p2 = vector(cycles) * 0
+let c = 0
+while c < cycles
+  let begin = 0.5e-6 + c * 1e-6
+  let inside = (time ge begin) * (time lt begin + 1e-6)
+
+  * first rise of CLK, STROBE and P1 through VDD/2, -1 where there is none
+  foreach signal clk strobe p1
+    let s = v($signal)
+    let at = vecmin(points + n * (1 - inside * (s ge vh)))
+    let crossed = -1
+    if (at > 0) & (at < n)
+      let crossed = time[at - 1] + (vh - s[at - 1]) * gap[at - 1] / (s[at] - s[at - 1])
+    end
+    let t_{$signal}[c] = crossed
+  end
+
+  * split after STROBE
+  let from = vecmin(points + n * (1 - inside * (v(strobe) ge vh)))
+  let at = vecmin(points + n * (1 - inside * (points ge from) * (magnitude gt vh)))
+  let t_split[c] = -1
+  let split_bit[c] = -1
+  if (at > 0) & (at < n)
+    let t_split[c] = time[at - 1] + (vh - magnitude[at - 1]) * gap[at - 1] / (magnitude[at] - magnitude[at - 1])
+    let split_bit[c] = v(xdut.sp)[at] lt v(xdut.sn)[at]
+  end
+
+  * last crossing of D, DB and BS, and their levels late in each phase
+  let early = vecmax(points * (time le begin + 480e-9))
+  let late = vecmax(points * (time le begin + 980e-9))
+  foreach signal d db bs
+    let s = v($signal)
+    let high = s ge vh
+    let change = (high[1, n - 1] ne high[0, n - 2]) * inside[1, n - 1] * inside[0, n - 2]
+    let at = vecmax((pairs + 1) * change) - 1
+    let crossed = -1
+    if at >= 0
+      let crossed = time[at] + (vh - s[at]) * gap[at] / (s[at + 1] - s[at])
+    end
+    let t_{$signal}[c] = crossed
+    let {$signal}_p1[c] = high[early]
+    let {$signal}_p2[c] = high[late]
+  end
+  let c = c + 1
+end
+
+* one row a cycle, and one a history
+set wr_singlescale
+set wr_vecnames
+setplot new
+let cycle = vector({$run_plot}.cycles)
+setscale cycle
+let last_cycle = {$work}.last_cycle
+foreach name input history bit role
+  let {$name} = {$work}.{$name}[0, last_cycle]
+end
+foreach name t_clk t_strobe t_split split_bit t_p1 t_d t_db t_bs d_p1 db_p1 bs_p1 d_p2 db_p2 bs_p2
+  let {$name} = {$run_plot}.{$name}
+end
+wrdata cycles.dat input history bit role t_clk t_strobe t_split split_bit t_p1 t_d t_db t_bs d_p1 db_p1 bs_p1 d_p2 db_p2 bs_p2
+setplot new
+let held = vector(2)
+setscale held
+let lo = vector(2)
+let hi = vector(2)
+let found = vector(2)
+let lo[0] = {$work}.lo_0
+let hi[0] = {$work}.hi_0
+let found[0] = {$work}.haslo_0 * {$work}.hashi_0 * (1 - {$work}.broken)
+let lo[1] = {$work}.lo_1
+let hi[1] = {$work}.hi_1
+let found[1] = {$work}.haslo_1 * {$work}.hashi_1 * (1 - {$work}.broken)
+wrdata trip.dat lo hi found
+echo "cycle table written"
+rusage time
 .endc
 .end

@@ -9,6 +9,9 @@ import numpy as np
 
 MANIFEST = "run.log"
 MANIFEST_TAG = "loop networks:"
+LATCH_TAG = "latch "
+LATCH_FIELDS = ("strobed", "sn_sp", "qd_qdb", "d_db")
+RESOLVED_V = 0.05
 COLUMNS = ("frequency", "dm_mag_db", "dm_phase_deg", "cm_mag_db", "cm_phase_deg")
 
 
@@ -57,6 +60,42 @@ def read_networks(folder):
     return names
 
 
+def read_latches(folder, names, required):
+    """Return {network: {field: value}} from the deck's latch lines, each checked for a resolved latch.
+
+    A network's comparator counts as resolved when QD exceeds QDB and D exceeds
+    DB by 50 mV in every copy, and, while strobed, SN exceeds SP by as much.
+    """
+    path = os.path.join(folder, MANIFEST)
+    with open(path, errors="replace") as handle:
+        lines = [line.strip() for line in handle if line.strip().startswith(LATCH_TAG)]
+    latches = {}
+    for line in lines:
+        match = re.fullmatch(r"latch (\w+): " + " ".join(rf"{field} (\S+)" for field in LATCH_FIELDS), line)
+        if not match:
+            raise LoopDataError(f"{path}: unreadable latch line '{line}'")
+        name = match[1]
+        if name not in names:
+            raise LoopDataError(f"{path}: latch line for '{name}', which is not among the networks {' '.join(names)}")
+        if name in latches:
+            raise LoopDataError(f"{path}: two latch lines for network {name}")
+        try:
+            latches[name] = dict(zip(LATCH_FIELDS, map(float, match.groups()[1:])))
+        except ValueError:
+            raise LoopDataError(f"{path}: unreadable number in '{line}'") from None
+    if required and (missing := [name for name in names if name not in latches]):
+        raise LoopDataError(f"{path}: no latch line for network {' '.join(missing)}")
+    for name, latch in latches.items():
+        gaps = {"qd_qdb": latch["qd_qdb"], "d_db": latch["d_db"]}
+        if latch["strobed"]:
+            gaps["sn_sp"] = latch["sn_sp"]
+        for field, value in gaps.items():
+            if not value >= RESOLVED_V:
+                raise LoopDataError(f"network {name}: comparator not resolved with D high ({field} {value:.4g} V, "
+                                    f"at least {RESOLVED_V} V needed), so its loop gain is not that of a real cycle")
+    return latches
+
+
 def margin(frequency, mag_db, phase_deg):
     """Return (phase margin in deg, unity-gain frequency in Hz, DC loop gain in dB).
 
@@ -79,10 +118,15 @@ def margin(frequency, mag_db, phase_deg):
     return 180.0 + phase_at, 10 ** log_f, mag_db[0]
 
 
-def summarize(folder):
-    """Return the figures of every network in a folder, worst margins first."""
+def summarize(folder, latch=False):
+    """Return the figures of every network in a folder, worst margins first.
+
+    With latch set, every network must report a resolved comparator.
+    """
     figures = {}
-    for name in read_networks(folder):
+    names = read_networks(folder)
+    latches = read_latches(folder, names, latch)
+    for name in names:
         loop = read_loop(os.path.join(folder, f"loop_{name}.dat"))
         for mode in ("dm", "cm"):
             try:
@@ -96,17 +140,25 @@ def summarize(folder):
         "pm_deg": min(value for key, value in figures.items() if key.startswith("dm_pm_")),
         "cm_pm_deg": min(value for key, value in figures.items() if key.startswith("cm_pm_")),
     }
+    if latches:
+        result["latch_qd_qdb_v"] = min(item["qd_qdb"] for item in latches.values())
+        strobed = [item["sn_sp"] for item in latches.values() if item["strobed"]]
+        if strobed:
+            result["latch_sn_sp_v"] = min(strobed)
     result.update(figures)
     return result
 
 
-def main():
+def main(arguments):
+    if arguments not in ([], ["--latch"]):
+        print("usage: loop_post.py [--latch]", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("loop_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = summarize(folder)
+        figures = summarize(folder, latch=arguments == ["--latch"])
     except LoopDataError as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1
@@ -116,4 +168,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

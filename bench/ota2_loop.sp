@@ -1,13 +1,16 @@
-ota2 loop gain with its real load in both phases
+ota2 loop gain with its real load in both phases and while strobed
 
 * Tian's method as in the ota1 loop bench: four copies of one network (voltage
 * and current injection of the differential and of the common-mode loop), swept
 * together. The differential break is between ota2's outputs and the second
 * integrator's OUT2P and OUT2N, which also feed the comparator. The common-mode
 * break replaces the CMFB isolation resistor between CMC and CMG. Every switch
-* is held by the DC gate levels of one phase, and the deck loops over phase 1
-* (comparator strobed and resolved) and phase 2 (comparator in reset).
-.param phase=1
+* is held by the DC gate levels of one state, and the deck loops over four:
+* phase 1 and phase 2 with the comparator in reset, phase 1 with it strobed,
+* and the gap after phase 2 (every phase low) with it strobed. A comparator
+* strobed through phase 1 and one strobed only in the gap are both covered.
+* state: 1 phase 1, 2 phase 1 strobed, 3 phase 2, 4 gap strobed
+.param state=1
 
 * keep floating switch nodes off the operating point's singular matrix
 .option rshunt=1e12
@@ -16,14 +19,14 @@ ota2 loop gain with its real load in both phases
 VSUP vsup 0 {vdd}
 VHI vhi 0 {vbat}
 
-* phase levels, DAC code D = 1, strobe high in phase 1
-VP1E p1e_s 0 {phase < 1.5 ? vdd : 0}
-VP2E p2e_s 0 {phase < 1.5 ? 0 : vdd}
-VP1H p1h_s 0 {phase < 1.5 ? vbat : 0}
-VP2H p2h_s 0 {phase < 1.5 ? 0 : vbat}
-VDPH dph_s 0 {phase < 1.5 ? vbat : 0}
-VDNH dnh_s 0 {phase < 1.5 ? 0 : vbat}
-VSTR strobe_s 0 {phase < 1.5 ? vdd : 0}
+* phase levels, DAC code D = 1
+VP1E p1e_s 0 {state < 2.5 ? vdd : 0}
+VP2E p2e_s 0 {abs(state - 3) < 0.5 ? vdd : 0}
+VP1H p1h_s 0 {state < 2.5 ? vbat : 0}
+VP2H p2h_s 0 {abs(state - 3) < 0.5 ? vbat : 0}
+VDPH dph_s 0 {state < 2.5 ? vbat : 0}
+VDNH dnh_s 0 {abs(state - 3) < 0.5 ? vbat : 0}
+VSTR strobe_s 0 {abs(abs(state - 3) - 1) < 0.5 ? vdd : 0}
 
 * first integrator's output at VCMO
 VOUT1 out1_s 0 {vdd/2}
@@ -55,9 +58,7 @@ XB vdd 0 ib1 ib2 vcmi vcmo ready bias
 XA inp2 inn2 oxp oxn vcmo ib2 p1h p2h rdyh rdyhb vdd 0 ota2
 
 * differential probes between the outputs and their load
-* VDP's 1 mV moves the strobed comparator off its metastable point, so the
-* operating point holds a resolved latch with D high, as in operation.
-VDP oxp out2n dc 1m ac {dv}
+VDP oxp out2n dc 0 ac {dv}
 VDN oxn out2p dc 0 ac {dv} 180
 IDP 0 oxp dc 0 ac {di}
 IDN 0 oxn dc 0 ac {di} 180
@@ -71,6 +72,16 @@ ICM 0 cx dc 0 ac {ci}
 Xint2 out1p out1n inp2 inn2 out2p out2n vrefp vrefn dph dnh p1h p2h p1e p2e vcmi rdyhb vdd vbat 0 integrator2
 Xwint2 inp2 inn2 out2p out2n 0 wires_integrator2
 Xcmp out2n out2p strobe d db bs vdd 0 comparator
+
+* Hold the comparator resolved with D high: QD high and, while strobed, SP
+* low. The operating point needs gmin stepping here, which follows the
+* latches' metastable branch and drops any .nodeset, so resistors to the
+* rails pull the latch nodes instead. They carry no current once resolved,
+* and the NOR latch lies behind the gated outputs, away from ota2's load.
+RHQD xcmp.qd vdd 10k
+RHQDB xcmp.qdb 0 10k
+RHSN xcmp.sn vdd {abs(abs(state - 3) - 1) < 0.5 ? 100k : 1t}
+RHSP xcmp.sp 0 {abs(abs(state - 3) - 1) < 0.5 ? 100k : 1t}
 Xwcmp d db bs 0 wires_comparator
 CBS bs 0 50f
 
@@ -97,11 +108,22 @@ XD vsup vhi p1e_s p2e_s p1h_s p2h_s dph_s dnh_s strobe_s out1_s net ci=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "loop networks: p1 p2"
+echo "loop networks: p1 p1_strobed p2 gap"
 
-foreach ph 1 2
-  set tag = p{$ph}
-  alterparam phase = $ph
+foreach state 1 2 3 4
+  if $state = 1
+    set tag = p1
+  end
+  if $state = 2
+    set tag = p1_strobed
+  end
+  if $state = 3
+    set tag = p2
+  end
+  if $state = 4
+    set tag = gap
+  end
+  alterparam state = $state
   reset
 
   * open the isolation resistors of the OTAs
@@ -115,15 +137,35 @@ foreach ph 1 2
   alter @r.xd.xa.xrcm.rhead[resistance] = 1e15
 
   * report the operating point and the latch state
+  * loop_post.py refuses a network in which any copy holds QD within 50 mV of
+  * QDB or D of DB, or, while strobed, SN within 50 mV of SP, so the smallest
+  * of each over the copies is reported.
   op
   let vo_cm = (v(xv.oxp) + v(xv.oxn)) / 2
   let vo_dm = v(xv.oxp) - v(xv.oxn)
   let vin = v(xv.inp2)
+  let strobed = v(xv.strobe) gt v(xv.vdd) / 2
+  let sn_sp = 10
+  let qd_qdb = 10
+  let d_db = 10
+  foreach copy xv xi xc xd
+    let gap = v({$copy}.xcmp.sn) - v({$copy}.xcmp.sp)
+    if gap < sn_sp
+      let sn_sp = gap
+    end
+    let gap = v({$copy}.xcmp.qd) - v({$copy}.xcmp.qdb)
+    if gap < qd_qdb
+      let qd_qdb = gap
+    end
+    let gap = v({$copy}.d) - v({$copy}.db)
+    if gap < d_db
+      let d_db = gap
+    end
+  end
   let vsp = v(xv.xcmp.sp)
   let vsn = v(xv.xcmp.sn)
-  let vd = v(xv.d)
-  let vdb = v(xv.db)
-  echo "op $tag: vo_cm $&vo_cm vo_dm $&vo_dm inp2 $&vin latch sp $&vsp sn $&vsn d $&vd db $&vdb"
+  echo "op $tag: vo_cm $&vo_cm vo_dm $&vo_dm inp2 $&vin sp $&vsp sn $&vsn"
+  echo "latch $tag: strobed $&strobed sn_sp $&sn_sp qd_qdb $&qd_qdb d_db $&d_db"
 
   ac dec 20 100 10g
 

@@ -184,3 +184,102 @@ def test_missing_or_garbled_manifest_fails(tmp_path):
     write_manifest(tmp_path, ("p1", "../p2"))
     with pytest.raises(loop_post.LoopDataError, match="not a network name"):
         loop_post.summarize(str(tmp_path))
+
+
+def write_latches(folder, names, lines):
+    """Manifest followed by the deck's latch lines."""
+    text = "Circuit: loop bench\nloop networks: " + " ".join(names) + "\n"
+    text += "".join(f"latch {line}\n" for line in lines)
+    (folder / "run.log").write_text(text)
+    for name in names:
+        write_loop(folder / f"loop_{name}.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+
+
+STRONGARM = ("p1", "p1_strobed", "p2", "gap")
+
+
+def resolved(name, strobed, sn_sp=1.79, qd_qdb=1.8, d_db=1.8):
+    return f"{name}: strobed {strobed} sn_sp {sn_sp} qd_qdb {qd_qdb} d_db {d_db}"
+
+
+@pytest.mark.parametrize("order", ["low_first", "low_last"])
+def test_resolved_latch_is_reported(tmp_path, order):
+    print(f"resolved latch in every network, smallest gaps reported, {order}")
+    gaps = [1.2, 1.7] if order == "low_first" else [1.7, 1.2]
+    write_latches(tmp_path, STRONGARM, [
+        resolved("p1", 0, sn_sp=0.0, qd_qdb=gaps[0]), resolved("p1_strobed", 1, sn_sp=gaps[0]),
+        resolved("p2", 0, sn_sp=0.0, qd_qdb=gaps[1]), resolved("gap", 1, sn_sp=gaps[1])])
+    figures = loop_post.summarize(str(tmp_path), latch=True)
+    assert figures["latch_qd_qdb_v"] == pytest.approx(1.2)
+    assert figures["latch_sn_sp_v"] == pytest.approx(1.2)
+    assert figures["pm_deg"] == pytest.approx(hand_margin(1000, 1e3, 2e6)[0], abs=0.3)
+
+
+@pytest.mark.parametrize("line, field", [
+    (resolved("gap", 1, sn_sp=0.000208), "sn_sp"),
+    (resolved("gap", 1, sn_sp=-1.79), "sn_sp"),
+    (resolved("gap", 0, qd_qdb=0.0023), "qd_qdb"),
+    (resolved("gap", 0, qd_qdb=-1.8, d_db=-1.8), "qd_qdb"),
+    (resolved("gap", 1, d_db=0.00228), "d_db"),
+    (resolved("gap", 1, sn_sp="nan"), "sn_sp"),
+])
+def test_unresolved_latch_fails(tmp_path, line, field):
+    print(f"a metastable or wrongly resolved comparator gives no figure: {line}")
+    write_latches(tmp_path, STRONGARM, [resolved("p1", 0), resolved("p1_strobed", 1), resolved("p2", 0), line])
+    with pytest.raises(loop_post.LoopDataError, match=f"network gap: comparator not resolved with D high \\({field}"):
+        loop_post.summarize(str(tmp_path), latch=True)
+
+
+def test_reset_comparator_needs_no_split(tmp_path):
+    print("SP and SN both in reset are not a fault while the strobe is low")
+    write_latches(tmp_path, STRONGARM, [resolved(name, 0, sn_sp=0.0) for name in STRONGARM])
+    figures = loop_post.summarize(str(tmp_path), latch=True)
+    assert "latch_sn_sp_v" not in figures
+    assert figures["latch_qd_qdb_v"] == pytest.approx(1.8)
+
+
+def test_latch_lines_required_and_well_formed(tmp_path):
+    print("a missing, garbled, doubled or stray latch line must fail")
+    write_latches(tmp_path, STRONGARM, [resolved("p1", 0), resolved("p1_strobed", 1), resolved("p2", 0)])
+    with pytest.raises(loop_post.LoopDataError, match="no latch line for network gap"):
+        loop_post.summarize(str(tmp_path), latch=True)
+    write_latches(tmp_path, STRONGARM, [resolved(name, 0) for name in STRONGARM] + ["gap: strobed 1 sn_sp 1.7"])
+    with pytest.raises(loop_post.LoopDataError, match="unreadable latch line"):
+        loop_post.summarize(str(tmp_path), latch=True)
+    write_latches(tmp_path, STRONGARM, [resolved(name, 0) for name in STRONGARM] + [resolved("p2", 0)])
+    with pytest.raises(loop_post.LoopDataError, match="two latch lines"):
+        loop_post.summarize(str(tmp_path), latch=True)
+    write_latches(tmp_path, STRONGARM, [resolved(name, 0) for name in STRONGARM] + [resolved("p3", 0)])
+    with pytest.raises(loop_post.LoopDataError, match="not among the networks"):
+        loop_post.summarize(str(tmp_path), latch=True)
+    write_latches(tmp_path, STRONGARM, [resolved(name, 0) for name in STRONGARM[:3]] + ["gap: strobed 1 sn_sp x1 qd_qdb 1.8 d_db 1.8"])
+    with pytest.raises(loop_post.LoopDataError, match="unreadable number"):
+        loop_post.summarize(str(tmp_path), latch=True)
+
+
+def test_loop_without_comparator_needs_no_latch(tmp_path):
+    print("the ota1 loop has no comparator, so without --latch no latch line is needed")
+    write_manifest(tmp_path)
+    write_loop(tmp_path / "loop_p1.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    write_loop(tmp_path / "loop_p2.dat", two_pole(1000, 1e3, 2e6), two_pole(300, 10e3, 1e6))
+    figures = loop_post.summarize(str(tmp_path))
+    assert "latch_qd_qdb_v" not in figures
+    with pytest.raises(loop_post.LoopDataError, match="no latch line"):
+        loop_post.summarize(str(tmp_path), latch=True)
+
+
+def test_command_line_latch(tmp_path):
+    print("--latch prints no figure for a metastable comparator, and a bad argument fails")
+    write_latches(tmp_path, STRONGARM, [resolved("p1", 0), resolved("p1_strobed", 1, sn_sp=0.000208),
+                                        resolved("p2", 0), resolved("gap", 1)])
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, SCRIPT, "--latch"], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "pm_deg" not in done.stdout
+    assert "not resolved" in done.stderr
+    done = subprocess.run([sys.executable, SCRIPT, "--latches"], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    write_latches(tmp_path, STRONGARM, [resolved(name, 1) for name in STRONGARM])
+    done = subprocess.run([sys.executable, SCRIPT, "--latch"], env=env, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "latch_sn_sp_v = 1.79" in done.stdout and "cm_pm_deg = " in done.stdout
