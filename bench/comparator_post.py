@@ -9,7 +9,7 @@ import numpy as np
 CYCLE_COLUMNS = ("cycle", "input", "history", "bit", "role", "t_clk", "t_strobe", "t_split", "split_bit",
                  "t_p1", "t_d", "t_db", "t_bs", "d_p1", "db_p1", "bs_p1", "d_p2", "db_p2", "bs_p2")
 TRIP_COLUMNS = ("held", "lo", "hi", "found")
-ROLES = {1: "20 mV", 2: "search", 3: "1 uV past trip", 4: "at trip"}
+ROLES = {1: "large", 2: "search", 3: "1 uV past trip", 4: "at trip"}
 PERIOD = 1e-6
 SMALLEST = 1e-6
 NOT_FOUND_UV = 1e6
