@@ -80,8 +80,8 @@ Xcmp out2n out2p strobe d db bs vdd 0 comparator
 * and the NOR latch lies behind the gated outputs, away from ota2's load.
 RHQD xcmp.qd vdd 10k
 RHQDB xcmp.qdb 0 10k
-RHSN xcmp.sn vdd {abs(abs(state - 3) - 1) < 0.5 ? 100k : 1t}
-RHSP xcmp.sp 0 {abs(abs(state - 3) - 1) < 0.5 ? 100k : 1t}
+RHSN xcmp.sn vdd {abs(abs(state - 3) - 1) < 0.5 ? 10k : 1t}
+RHSP xcmp.sp 0 {abs(abs(state - 3) - 1) < 0.5 ? 10k : 1t}
 Xwcmp d db bs 0 wires_comparator
 CBS bs 0 50f
 
