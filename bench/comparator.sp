@@ -27,11 +27,14 @@ RSN inns inn 3k
 * comparator, clock_gen and their loads
 XDUT inp inn strobe d db bs vdd 0 comparator
 Xclock clk ready d db p1 p1b p1e p1eb p2 p2b p2e p2eb ch chb chd chdb ha hb strobe dacp dacn vdd 0 clock_gen
+
 * The DAC phases' level shifters stand as their input capacitance, about
 * 10 fF each. Nothing here is timed from DPH or DNH, and the shifters' VBAT
 * edges took a third of the run.
 CLSP dacp 0 10f
 CLSN dacn 0 10f
+
+* wire estimates and pin loads
 Xwint2 0 0 inn inp 0 wires_integrator2
 Xwcomparator d db bs 0 wires_comparator
 Xwclock p1 p2 p1e p2e ch chb chd ha hb strobe dacp dacn 0 wires_clock_gen
