@@ -7,16 +7,26 @@ XCBN CB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XRBP RB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRBN RB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* comparator strobe, CLK and READY
-* long pull-up so that STROBE rises after P2E has fallen
-XSTP1 ST1 CB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSTP2 STROBE RB ST1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSTN1 STROBE CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSTN2 STROBE RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* comparator strobe, a pulse from P2 falling until XS falls through the inverter's threshold
+* STROBE = READY.!P2.!XSB, so the comparator decides once per cycle, after phase 2 has ended,
+* and its window tracks the gap after phase 2 over the corners.
+XRS P2 XS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XCS XS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XSIP XSB XS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIN XSB XS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* NOR3 into 50 fF, three series pull-ups at 2 um for edges under 1 ns
+XSTP1 ST1 RB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTP2 ST2 XSB ST1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTP3 STROBE P2 ST2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTN1 STROBE RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTN2 STROBE XSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTN3 STROBE P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gap after phase 2, P2B delayed by 0.69*R1*C1 (about 20 ns)
-XR1 P2B X1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XC1 X1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* gap after phase 2, P2B delayed by 0.69*R1*C1 (about 38 ns at tt)
+* It holds the strobe window (about 12 ns) and the settling of D and DB, so that P1 rises at
+* least 15 ns after the latest decision at every corner.
+XR1 P2B X1 VSS sky130_fd_pr__res_high_po w=0.35 l=54
+XC1 X1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * phase 1 early, P1E = CLK.X1 + !READY, about an inverter's drive into the P1E stage
 XA1P1 A1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -23,14 +23,6 @@ XNSN SN SP FN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 XPSP SP SN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPSN SN SP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* latch node capacitors, about 50 fF each
-* They slow regeneration to the nanosecond scale. Without them ngspice's default step
-* control resolved the decision wrongly and flipped D at reset in the whole modulator.
-XCSP SP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSN SN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
 * reset to VDD while SD is low, minimum devices
 XRSP SP SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRSN SN SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -38,15 +30,24 @@ XRFP FP SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XRFN FN SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * gated output stages, SPB = NOR(SP, SB), equal loads on SP and SN whatever the latch holds
-* strong pull-downs set a low threshold, so the common dip of SP and SN at the start of a decision moves neither
-XISPP SPG SP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XISPQ SPB SB SPG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XISPN SPB SP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An lvt pull-down against long pull-ups puts the threshold near 0.6 V at every corner. SP and SN
+* sit at 0.72 V when the StrongARM hangs at ss_cold (0.88 V at tt), so a decision that has not
+* split leaves both NOR outputs low and the latch as it was.
+XISPP SPG SP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XISPQ SPB SB SPG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XISPN SPB SP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XISPM SPB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XISNP SNG SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XISNQ SNB SB SNG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XISNN SNB SN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XISNP SNG SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XISNQ SNB SB SNG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XISNN SNB SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XISNM SNB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hold SPG and SNG at VDD between strobes, minimum devices
+* Left floating, the stack node of the side that won stays at VDD and the other near |Vtp|. It then
+* dumps onto SPB as SB falls and kicks that side's latch node through the pfet's gate-drain
+* capacitance, which moved the trip point about 0.4 mV toward the last decision.
+XPGP SPG STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPGN SNG STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NOR latch, QD high when INP > INN
 XLDP1 LD SNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,9 +70,9 @@ XDMN QDN QDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * decision outputs, D = QD.!QDB.!DBD and DB = QDB.!QD.!DD
 * The latch passes through QD = QDB = 0 as it switches, and the operating point can leave it at
 * QD = QDB near mid-rail. Both outputs are low in either case. Each output also waits for an RC
-* copy of the other to fall, so that a decision that changes during a phase (a slow first
-* decision from the operating point) leaves both DAC phases low for a few ns, longer than the
-* skew of their level shifters. 2:1 devices for the DAC gates in clock_gen.
+* copy of the other to fall, so the two are never high together. The latch moves only inside the
+* strobe, in the gap after phase 2 where clock_gen holds both DAC phases low, so about 1 ns of
+* break-before-make is enough. 2:1 devices for the DAC gates in clock_gen.
 XODP1 OD1 QDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XODP2 OD2 BSB OD1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XODP3 D DBD OD2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,10 +86,11 @@ XOBN1 DB QD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XOBN2 DB QDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XOBN3 DB DD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* break-before-make delays, a high resistance so that D and DB keep their level while C charges
-XRDD D DD VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XCDD DD VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XRDB DB DBD VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XCDB DBD VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* break-before-make delays, about 1.3 ns at tt
+* a high resistance so that D and DB keep their level while C charges
+XRDD D DD VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XCDD DD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XRDB DB DBD VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XCDB DBD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends comparator
