@@ -1,12 +1,14 @@
 comparator gated NOR at the StrongARM's metastable point
 
-* STROBE is held high with both inputs at VDD/2 through 3 kohm. The operating point of the
-* symmetric circuit is the StrongARM's metastable point, where SP = SN. The gated NOR outputs
-* must stay low there, so that a decision still unresolved at the end of the strobe leaves the
-* latch as it was.
+* With STROBE held high and equal inputs, the operating point of the symmetric comparator is
+* the StrongARM's metastable point (SP = SN). The gated NOR outputs must stay low there, so that
+* a decision still unresolved when the strobe ends leaves the latch as it was.
 
+* supplies and strobe
 VDD vdd 0 {vdd}
 VST strobe 0 {vdd}
+
+* both inputs at VDD/2 through 3 kohm
 VCM cm 0 {vdd/2}
 RSP cm inp 3k
 RSN cm inn 3k
@@ -21,7 +23,7 @@ CBS bs 0 50f
 set num_threads=1
 op
 
-* levels at the metastable point
+* read the levels at the metastable point
 let sp_metastable_v = v(xdut.sp)
 let split_v = abs(v(xdut.sp) - v(xdut.sn))
 let nor_metastable_v = v(xdut.spb)
