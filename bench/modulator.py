@@ -62,7 +62,12 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 
 * damped trapezoidal rule, and trtol = 20 to let the step grow between edges, as in the offset
 * deck. Device bypass is not used: it ran a third faster but read 0.34 mV at zero input.
-.options klu xmu=0.45 trtol=20
+* Tighten reltol to 1e-5 so that the comparator's decisions are the circuit's. At the default
+* 1e-3 the step control does not see the latch nodes, whose charge lies below chgtol, so steps of
+* 1 to 9 ns cross the strobe's and P1's edges and Newton lands the StrongARM or the held latch
+* in its other state. At ss, -40 C, 1.98 V, 5.0 V and -40 mV that gave 7 cycles whose DAC
+* disagreed with BS in 280, and none at 1e-5, for six times the CPU time.
+.options klu xmu=0.45 trtol=20 reltol=1e-5
 .save v(bs) v(clk) v(xdut.dph) v(xdut.dnh) i(VDD) i(VBAT) {probes}
 .tran 10n {stop} 0 50n
 

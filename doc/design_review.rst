@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and reviewed a second
 time later for the cases R13 to R16. The first landed circuit was then read with its netlists and
-waveforms for the cases L1 to L8, each block was run at the crossed corners (X1 to X3), and two
-faults were planted (F1 to F4). Each row names the failing case, how bad it is, the fix taken into
-the design, and the bench or run that now covers it. "Not built yet" marks a part that does not
+waveforms for the cases L1 to L8, and the release with the whole specification built for L11 and
+L13. Each block was run at the crossed corners (X1 to X3), and four faults were planted (F1 to
+F4). Each row names the failing case, how bad it is, the fix taken into the design, and the
+bench or run that now covers it. "Not built yet" marks a part that does not
 exist in this release; its row stands in ``signoff/pending``.
 
 .. list-table::
@@ -184,7 +185,8 @@ exist in this release; its row stands in ``signoff/pending``.
        and both reference switches of each DAC capacitor conduct (1.5 mA).
      - Minor, until the first strobe
      - The comparator's outputs are both low while the latch is unresolved, each waits for the
-       other to fall, and clock_gen's DAC phases are AND-OR gates held low until READY.
+       other to fall, and clock_gen's DAC phases are AND-OR gates held low until READY. Since
+       L11 the latch moves only inside the strobe pulse, while both DAC phases are low.
      - ``dac_phases`` (row ``dac_exclusive``) and ``startup`` (row ``dac_exclusive_startup``).
    * - L7
      - With VBAT up 1 us before VDD, each level shifter's low node floats: its output driver
@@ -203,6 +205,33 @@ exist in this release; its row stands in ``signoff/pending``.
      - Margin of a specification row at VBAT 5.0 V
      - Not fixed yet: larger sense capacitors, or switches whose injection cancels at every VBAT.
      - ``startup`` (row ``ota2_cmfb_startup``, met by 0.6 mV at ff_hot).
+   * - L11
+     - The comparator held D and DB both low while its latch was unresolved, and the DAC phases
+       followed them while BS followed the latch. At ss, -40 C, VDD 1.98 V, VBAT 5.0 V and
+       -40 mV, 5 of 279 judged cycles had BS change after CLK fell with no DAC charge to match, and the
+       reading was -40.48 mV. In the loop BS changed up to 64 ns after CLK rose, and 50 fF on the
+       latch nodes slowed regeneration to hide a solver flip.
+     - Gain error at random, a false datasheet figure
+     - One decision a cycle. clock_gen's STROBE is a pulse of 9 to 16 ns from P2 falling, the
+       NOR latch can change only while it is high, and BS, D and DB all come from that latch.
+       The gap after phase 2 grew to 31 to 52 ns, so P1 rises at least 25 ns after the latest
+       decision. The latch-node capacitors went, and the gated NOR's threshold sits below the
+       StrongARM's metastable level. The whole-modulator decks run at reltol 1e-5, where the
+       solver no longer flips the latches (7 disagreeing cycles at 1e-3, none at 1e-5).
+     - ``comparator`` at 1 uV from each sample's trip point and exactly at it, every corner,
+       six samples (rows ``comparator_before_p1``, ``bs_delay``, ``comparator_agreement``,
+       ``comparator_decisions`` and their ``_mismatch`` twins), ``comparator_levels`` (row
+       ``comparator_nor_metastable``), ``modulator`` (rows ``dac_bs_agreement`` and
+       ``bs_delay_modulator``) and ``make dac-agreement`` at the point above.
+   * - L13
+     - ``ota2_loop`` took the phase-1 margin with the comparator metastable (SP 0.875086 V,
+       SN 0.875294 V, D = DB = 2.3 mV at tt), though its comment said D was high.
+     - Bench does not measure what it states
+     - 10 kohm to the rails hold QD high, and SP low while strobed. The deck prints each copy's
+       latch, and ``loop_post.py --latch`` prints no figure and fails when SP and SN, QD and QDB
+       or D and DB lie within 50 mV. Four networks: phase 1 and phase 2 in reset, phase 1
+       strobed, and the gap after phase 2 strobed, where the comparator now decides.
+     - ``ota2_loop`` (rows ``ota2_phase_margin`` and ``ota2_cm_phase_margin``).
    * - X1
      - At slow process and 85 C with VDD 1.62 V and VBAT 3.0 V, the integrators' g5v0d10v5
        switches reached 1.086 kohm against 1 kohm.

@@ -420,6 +420,83 @@ the integrators until the next reset (3,075 unknown outputs). bs must be driven 
 on, as BS is by the macro once READY is high. The reset test now drives it from the release, and
 the integrators' reset holds while bs is unknown before it.
 
+DAC and BS disagree in the whole modulator
+------------------------------------------
+
+The whole-modulator bench counts the cycles in which a DAC gate does not carry the bit that BS
+shows at CLK's fall, and times each change of BS from the CLK rise before it. With the first
+comparator, at ss, -40 C, VDD 1.98 V, VBAT 5.0 V and -40 mV, 5 of 279 cycles disagreed and the
+reading was -40.48 mV. In each of them BS changed 15 to 47 ns after CLK fell, and phase 2
+carried no DAC gate or the gate of the other bit. In 5 to 13 cycles a run the latch changed
+state just before CLK rose, so BS read about 1000 ns late at every corner. The cause was the
+solver (next entry) acting on a comparator whose DAC outputs and BS could part: the outputs
+went both low while the latch was unresolved, and the latch could change at any time. The
+comparator now takes one decision a cycle in a fixed strobe window, and BS, D and DB come from
+that one latch.
+
+Comparator latches flipped by the whole-modulator deck's tolerances
+-------------------------------------------------------------------
+
+With the new comparator the deck at its old settings (``xmu=0.45 trtol=20`` and the default
+reltol of 1e-3) still gave 7 disagreeing cycles at the point above. The step control does not
+see the latch nodes, whose charge lies below chgtol, so steps of 1 to 9 ns crossed the edges of
+STROBE, of its timing inverter and of P1, and Newton landed the resolved StrongARM or the held
+NOR latch in its other state. Floating stack nodes in the output gates ringing to -2.3 V left
+the latch ready to flip again at the next clock breakpoint. Over the first 100 cycles at that
+point the held latch changed outside the strobe in 4 cycles and 12 decisions went against inputs
+of 12 to 73 mV. Neither trtol 7 or 2, chgtol 1e-16 or 1e-17, xmu 0.3 or 0.5, Gear integration, a
+5 ns step limit, a comb of breakpoints every 0.25 ns over the strobe window, nor the default
+sparse solver in place of KLU removed both. reltol 1e-5 removed both (0 and 0) for 3.5 times the
+CPU time over those cycles. reltol 1e-4 with chgtol 1e-16, and trtol 1 with chgtol 1e-16, did
+too at about the same cost. The whole-modulator decks now run at reltol 1e-5. A 280-cycle run
+takes 32 to 37 CPU minutes on a loaded machine in place of 5, and the bench time-outs went from
+45 to 120 minutes. The start-up deck runs at reltol 1e-4, where ota2's output common mode at
+ff_hot ends 5.6 mV above VCMO (5.5 mV at 1e-5) in place of the 13.9 mV that missed its band at
+the default tolerance.
+
+Late comparator decisions at the trip point
+-------------------------------------------
+
+The comparator bench finds each sample's trip point after each held bit to within 0.2 uV and
+times every decision from the split of SP and SN. On the first comparator, with 50 fF on its
+latch nodes, decisions at the trip point split up to 21 ns after the strobe at ss_cold and
+settled 2.0 to 5.3 ns before P1, against the 10 ns required. The latch-node capacitors went,
+and the gap after phase 2 grew from 30 to 52 ns at ss_cold, which leaves 40 ns.
+
+Comparator hysteresis after removing the latch-node capacitors
+--------------------------------------------------------------
+
+Without the capacitors the trip point moved 0.42 mV toward the last decision. The stack node
+between the two series pull-ups of each gated NOR floated between strobes, at VDD on the side
+that had won and near |Vtp| on the other, and as SB fell that charge reached SPB and pulled the
+winner's StrongARM node down through the pull-up's gate-drain capacitance. A minimum pfet gated
+by STROBE now holds both nodes at VDD between strobes, and the trip point is within 0.05 uV of
+zero after either bit.
+
+Gated NOR above the StrongARM's metastable level
+------------------------------------------------
+
+At ss_cold SP and SN sit at 0.716 V while the StrongARM has not split, just under the gated
+NOR's threshold of 0.72 V. Both NOR outputs rose to 1.02 V and cleared the latch to
+QD = QDB = 0. An lvt pull-down and 0.5 um pull-ups put the threshold near 0.6 V, and the NOR
+outputs at that point are 0.4 to 2.6 mV at every corner (row ``comparator_nor_metastable``).
+
+Slow DB after a decision
+------------------------
+
+The break-before-make capacitor (6 by 6 um behind 50 um of poly) loaded DB's three-high
+pull-up, so DB rose for 9 ns. The latch now moves only while both DAC phases are low, so a
+4 by 4 um capacitor behind 40 um gives enough break-before-make (about 1.3 ns) and DB settles
+in 5 ns.
+
+ota2 loop measured on a metastable comparator
+---------------------------------------------
+
+The operating point of ``ota2_loop`` needs gmin stepping, which follows the latch's metastable
+branch and drops ``.nodeset``, and the 1 mV on VDP pushed toward D low, not high. Resistors of
+10 kohm to the rails now hold QD high and, while strobed, SP low. They carry no current once the
+latch has resolved, and the margins were the same with 100 kohm.
+
 Run time over its budget
 ------------------------
 
