@@ -22,8 +22,10 @@ The output chopper (chop_out) trails chop_in by a few nanoseconds. The offset of
 and the charge that its switches inject change sign every cycle and cancel over each chop
 period. No trim is needed for offset.
 
-The comparator decides on the second integrator at the rising edge of CLK, and the decision
-drives both DACs in the next cycle. The DAC level is 75 mV at trim code 32, so the bitstream
+When CLK rises, phase 2 ends and the comparator decides on the second integrator within a
+strobe pulse of 9 to 16 ns. Its output latch can change only inside that pulse, and BS and both
+DACs' phase gates all come from the latch, so the charge fed back in the next phase 1, which
+starts 31 to 52 ns after CLK rises, always matches the bit on BS. The DAC level is 75 mV at trim code 32, so the bitstream
 mean m gives the reading m x 75 mV, and a 50 mV input stays within 0.71 of the DAC level even
 at trim code 63.
 
@@ -75,7 +77,7 @@ Pins
    * - BS
      - output
      - 1.8 V logic
-     - Bitstream. It changes within 50 ns after CLK rises. Sample it on the falling edge.
+     - Bitstream. It changes within 50 ns after CLK rises (2.0 to 8.6 ns measured). Sample it on the falling edge.
 
 Operating conditions
 --------------------

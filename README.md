@@ -98,7 +98,7 @@ machine:
 
 ```
 make layout  # draws the front end into build/layout/front_end.gds (every target below builds it first)
-make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 7 minutes)
+make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 35 minutes)
 make test    # unit tests, then signoff run on every configuration in signoff/
 make crossed # each block's shortest bench at six crossed corners, outside CI (about 11 minutes on 2 cores)
 make model   # the real-number model alone from model/tt.params at +25 mV (seconds)
@@ -136,7 +136,7 @@ only instances.
 | Cell | Contents |
 |---|---|
 | bias | Constant-gm reference on res_high_po with a start-up branch, sinks for both OTAs, VCMI (0.5 V) and VCMO (0.9 V), READY |
-| clock_gen | Non-overlapping phases from RC delays (40 ns gap after phase 1, 20 ns after phase 2), Fs/2 toggle of clocked inverters whose master and slave enables never overlap, chopper phases, DAC gating held low until READY, comparator strobe, 93 MOSFETs |
+| clock_gen | Non-overlapping phases from RC delays (40 ns gap after phase 1, 39 ns after phase 2 at tt), Fs/2 toggle of clocked inverters whose master and slave enables never overlap, chopper phases, DAC gating held low until READY, a comparator strobe pulse of 9 to 16 ns from the end of phase 2, 97 MOSFETs |
 | level_shifter | Cross-coupled 1.8 V to VBAT shifter with current-limited pull-ups and keepers that hold it at the rails with VDD off, eight instances |
 | front_end | The drawn cell: sampler, the HA, HB and CHD level shifters, chop_in and chop_out (`layout/front_end.tcl`) |
 | sampler | Four g5v0d10v5 TGs with PMOS wells on the left plates, Cs of 18 unit MIMs plus a 6-bit trim, trim plates tied to VCMI when unselected, clamps to VDD |
@@ -144,7 +144,7 @@ only instances.
 | ota1, ota2 | Folded cascode with lvt PMOS input pair and switched-capacitor CMFB held at its working point until READY |
 | integrator1 | CF1 10 pF a side, DAC1 1.5 pF a side, summing nodes held at VCMI until READY |
 | integrator2 | Cs2 1.5 pF, CF2 3 pF, DAC2 0.5 pF a side |
-| comparator | StrongARM with a gated NOR latch and a BS buffer |
+| comparator | StrongARM with a gated NOR latch that can change only inside the strobe pulse; BS, D and DB all come from that latch |
 
 ## Run times
 
