@@ -12,12 +12,15 @@ sim: layout
 	signoff sim signoff/drum_gauge.toml modulator --corner tt
 
 # whole modulator at -40 mV where late comparator decisions were seen: slow process, -40 C,
-# VDD 1.98 V, VBAT 5.0 V, common mode VBAT - 0.1 V (about 35 CPU minutes, outside CI)
+# VDD 1.98 V, VBAT 5.0 V, common mode VBAT - 0.1 V (about 40 CPU minutes, outside CI)
+# Judge only the DAC and BS rows, since the bench's other rows are not set at this point.
 dac-agreement: layout
 	@DRUM_GAUGE_VIN_MV=-40 signoff sim signoff/drum_gauge.toml modulator --corner ss_cold \
-	  --at temp=-40 --at vdd=1.98 --at vbat=5.0 --out build/dac_agreement; status=$$?; \
+	  --at temp=-40 --at vdd=1.98 --at vbat=5.0 --out build/dac_agreement >build/dac_agreement.log 2>&1; \
+	  cat build/dac_agreement.log; \
 	  grep -h -e disagreement -e "changes of BS" -e "DAC gate" build/dac_agreement/spec/modulator/*/command.log; \
-	  exit $$status
+	  grep -q "^row dac_bs_agreement, met" build/dac_agreement.log && \
+	  grep -q "^row bs_delay_modulator, met" build/dac_agreement.log
 
 # one bench at one corner, e.g. make bench BENCH=offset CORNER=ss_cold
 bench: layout
@@ -56,7 +59,7 @@ layout:
 	@test -s build/layout/front_end.gds || { echo "layout: no GDS written"; exit 1; }
 	@echo "layout: build/layout/front_end.gds"
 
-# each block's shortest bench at the crossed corners, outside CI (about 11 minutes on 2 cores)
+# each block's shortest bench at the crossed corners, outside CI (about 15 minutes on 2 cores)
 .PHONY: crossed
 crossed: layout
 	@signoff run crossed/crossed.toml -j 2 --out build/crossed; status=$$?; \

@@ -6,7 +6,8 @@ and a high supply. The operating ranges allow other crossings, and some of them 
 one block or another: a level shifter is weakest with VDD at 1.62 V and VBAT at 5.0 V, a switch
 on a mid-rail node is weakest when hot at slow process, and a latch or a gap between phases can
 race at fast process and cold. Each block's shortest bench is therefore run once at every such
-crossing. The run took 10.5 minutes (20.5 CPU minutes) on two cores on 2026-12-20 and stays outside CI.
+crossing. The run took 15.4 minutes on two cores on 2026-12-21, with other simulations sharing
+the machine, and stays outside CI.
 
 Running it
 ----------
@@ -103,20 +104,21 @@ Benches
        with the real load
    * - comparator
      - comparator
-     - wrong decisions at inputs of 1 mV and more, decision settled before P1 rises, BS after
-       CLK rises
+     - wrong bits at inputs 1 uV or more past the trip point, decision complete before P1
+       rises, BS after CLK rises
 
 The comparator bench strobes the comparator from clock_gen at 1 MHz with its inputs at VDD/2,
 the common mode that the second integrator holds, behind 3 kohm. The input changes sign every
-cycle and shrinks from 20 mV to 10 uV, so every decision follows an opposite one. It also prints
-the largest input that resolved wrongly (``wrong_max_uv``) and the slowest resolve time from
-STROBE (``resolve_ns``). Its tolerances are tightened to ``reltol=1e-6``, because the default
-allows about 1 mV of error at VDD/2 and then decides inputs below 1 mV at random.
+cycle and shrinks from 20 mV, so every decision follows an opposite one. After each bit the
+bench searches the trip point that this history leaves, then applies inputs 1 uV past it and
+exactly at it. Every decision is timed from the split of SP and SN, whether or not it changed
+the bit. Its tolerances are tightened to ``reltol=1e-6``, because the default allows about 1 mV
+of error at VDD/2 and then decides inputs below 1 mV at random.
 
 Results
 -------
 
-The table below was made on 2026-12-20 by ``make crossed`` (``signoff run
+The table below was made on 2026-12-21 by ``make crossed`` (``signoff run
 crossed/crossed.toml``, verdict SIGNOFF PASS) on the schematic of every block and the extracted
 front end, with the circuit as it stands in this release, and converted from
 ``build/crossed/spec/table.md`` by ``crossed/table_rst.py``. Every row is met at every crossing.
@@ -178,32 +180,32 @@ front end, with the circuit as it stands in this release, and converted from
      - clock_gen
      - gap after phase 1 less the HV chopper delay
      - ≥ 5 ns
-     - 16.087
-     - 35.392
-     - 22.825
-     - 20.182
-     - 17.212
-     - 25.689
+     - 16.209
+     - 35.227
+     - 22.565
+     - 20.158
+     - 17.183
+     - 25.678
    * - clock_gen
      - clock_gen
      - chop_out trailing chop_in
      - ≥ 3 ns
-     - 7.365
-     - 10.252
-     - 8.423
-     - 7.179
-     - 7.07
-     - 7.265
+     - 7.36
+     - 10.26
+     - 8.422
+     - 7.175
+     - 7.067
+     - 7.266
    * - clock_gen
      - clock_gen
      - gap after phase 2
      - ≥ 10 ns
-     - 19.184
-     - 31.149
-     - 25.669
-     - 18.118
-     - 19.649
-     - 23.363
+     - 33.632
+     - 56.476
+     - 45.786
+     - 33.186
+     - 35.171
+     - 42.362
    * - level_shifter
      - level_shifter
      - delay, worst VDD and VBAT pair
@@ -268,25 +270,25 @@ front end, with the circuit as it stands in this release, and converted from
      - ota2_loop
      - differential phase margin, real load
      - ≥ 60 deg
-     - 90.13
-     - 90.3
-     - 90.89
-     - 89.57
+     - 83.3
+     - 84.9
+     - 84.08
+     - 84.08
      -
      -
    * - ota2
      - ota2_loop
      - common-mode phase margin, real load
      - ≥ 60 deg
-     - 68.28
-     - 69.15
-     - 69.71
-     - 68.03
+     - 68.23
+     - 69.1
+     - 69.67
+     - 67.97
      -
      -
    * - comparator
      - comparator
-     - wrong decisions at inputs of 1 mV and more
+     - wrong bits at inputs 1 uV or more past the trip point of their history
      - ≤ 0
      - 0
      - 0
@@ -296,29 +298,29 @@ front end, with the circuit as it stands in this release, and converted from
      - 0
    * - comparator
      - comparator
-     - decision settled before P1 rises
-     - ≥ 0 ns
-     - 6.22
-     - 20.835
-     - 13.318
-     - 11.329
-     - 10.656
-     - 14.713
+     - decision complete 10 ns before P1 rises, every input down to the trip point
+     - ≥ 10 ns
+     - 23.2
+     - 51.311
+     - 38.991
+     - 29.425
+     - 30.109
+     - 37.77
    * - comparator
      - comparator
      - BS after CLK rises
      - ≤ 50 ns
-     - 11.427
-     - 5.4597
-     - 8.4376
-     - 2.7658
-     - 4.1016
-     - 5.3107
+     - 12.964
+     - 3.5507
+     - 5.7364
+     - 2.1965
+     - 3.172
+     - 3.5755
 
 Misses
 ------
 
-The run above misses nothing. An earlier run on the same day, before the fixes below, missed
+The run above misses nothing. A run on 2026-12-20, before the fixes below, missed
 three rows, and each fix is in the design:
 
 - clock_gen, gap after phase 2 at ff_cold read -467.3 ns while the waveform showed an 18.0 ns

@@ -77,7 +77,7 @@ Pins
    * - BS
      - output
      - 1.8 V logic
-     - Bitstream. It changes within 50 ns after CLK rises (2.0 to 8.6 ns measured). Sample it on the falling edge.
+     - Bitstream. It changes within 50 ns after CLK rises (at most 8.6 ns measured). Sample it on the falling edge.
 
 Operating conditions
 --------------------
@@ -132,7 +132,8 @@ Decimator
 
 ``rtl/sinc3_decimator.sv`` is a sinc3 filter at an oversampling ratio of 256 for
 sky130_fd_sc_hd. It registers BS on the falling edge of CLK, half a period after the
-comparator has launched it, so the capture has about 500 ns of margin for setup and for hold.
+comparator has launched it. BS settles at most 8.6 ns after CLK rises, so the capture has about
+490 ns of margin for setup and for hold.
 Clock it from the macro's own CLK.
 
 .. list-table::
@@ -221,8 +222,8 @@ estimated wire loads), extracted (the drawn front end from its Magic extraction 
 capacitance, the other blocks schematic), or model (the real-number model with parameters from
 block simulations at the same corner). The corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold
 (1.62 V, -40 C, VBAT 3.0 V) and ff_hot (1.98 V, 85 C, VBAT 5.0 V). Transistor figures come from
-the clean-clone CI run of ``signoff run signoff/drum_gauge.toml`` named in the README, and the
-model figures from ``signoff sim signoff/drum_gauge.toml model --corner C`` on 2026-12-20.
+the clean-clone CI run of ``signoff run signoff/drum_gauge.toml`` named in the README, and so
+do the model figures.
 
 .. list-table::
    :header-rows: 1
@@ -236,51 +237,63 @@ model figures from ``signoff sim signoff/drum_gauge.toml model --corner C`` on 2
      - Source, bench
    * - Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT
      - 150 uV
-     - 15.5 uV
-     - 13.9 uV
-     - 17.2 uV
+     - 24.1 uV
+     - 5.9 uV
+     - 32.7 uV
      - extracted, ``offset``
    * - Offset shift, 0 V to VBAT, worst of 6 samples
      - 50 uV
-     - 0.8 uV
-     - 0.7 uV
-     - 2.5 uV
+     - 3.0 uV
+     - 2.8 uV
+     - 0.6 uV
      - extracted, ``offset``
    * - Whole modulator at +25 mV, CM VBAT - 0.1 V, error
      - 1% FS
      - 0.091%
+     - 0.073%
      - 0.091%
-     - 0.055%
      - extracted, ``modulator``
    * - Nonlinearity at -40, 0, +40 mV, CM VBAT/2
      - 0.5% FS
-     - 0.064%
+     - 0.036%
      -
      -
      - extracted, ``linearity``
    * - Power, VDD and VBAT
      - 1.1 mW
-     - 0.496 mW
-     - 0.309 mW
-     - 0.834 mW
+     - 0.494 mW
+     - 0.310 mW
+     - 0.811 mW
+     - extracted, ``modulator``
+   * - BS after CLK rises, whole modulator
+     - 50 ns
+     - 2.8 ns
+     - 6.2 ns
+     - 2.0 ns
+     - extracted, ``modulator``
+   * - Cycles whose DAC charge disagrees with BS
+     - 0
+     - 0
+     - 0
+     - 0
      - extracted, ``modulator``
    * - Model against transistors at +25 mV
      - 0.2% FS
+     - 0.182%
+     - 0.363% (open)
      - 0.145%
-     - 0.091%
-     - 0.309% (open)
      - model and extracted, ``modulator``
    * - Peak SNDR in 1 kHz, estimate
      - 80 dB
      - 87.0 dB
-     - 88.6 dB
-     - 85.7 dB
+     - 88.5 dB
+     - 85.8 dB
      - model, ``model``
    * - Gain error after the 27 C trim, worst of 8 points
      - 0.25%
-     - 0.241%
-     - 1.79% (open)
-     - 0.263% (open)
+     - 0.157%
+     - 0.356% (open)
+     - 0.284% (open)
      - model, ``model``
    * - ota1 phase margin, real load
      - 60 deg
@@ -290,9 +303,9 @@ model figures from ``signoff sim signoff/drum_gauge.toml model --corner C`` on 2
      - extracted, ``ota1_loop``
    * - ota1 settling to 0.01%
      - 400 ns
-     - 206 ns
-     - 301 ns
-     - 187 ns
+     - 240 ns
+     - 271 ns
+     - 193 ns
      - extracted, ``ota1_settling``
    * - ota1 and ota2 CMFB start-up from zero supply
      - 5 us
@@ -302,9 +315,9 @@ model figures from ``signoff sim signoff/drum_gauge.toml model --corner C`` on 2
      - extracted, ``startup``
    * - VBAT current with VDD at 0 V
      - 1 uA
+     - -0.002 uA
      - 0.000 uA
-     - 0.000 uA
-     - 0.009 uA
+     - 0.008 uA
      - extracted, ``startup``
    * - Decimator, failed checks around the model
      - 0
@@ -319,14 +332,12 @@ model figures from ``signoff sim signoff/drum_gauge.toml model --corner C`` on 2
      -
      - logic, ``reset``
 
-The README holds the full table of the project's own rows. Three rows are open.
-``gain_error`` misses at ss_cold and ff_hot, and the worst figure comes from a parameter run
-whose charge fit was four times noisier than elsewhere, so it may be the bench's and not the
-circuit's. ``model_agreement`` misses at ff_hot, where the model reads 0.6% low: its gain comes
-from the input and DAC charge into held summing nodes, which the whole modulator exceeds by
-0.2% at ss_cold, 0.3% at tt and 0.6% at ff_hot. ``dac_exclusive_startup`` (a 0.14 ns overlap of the DAC reference switches at
-ff_hot, once, when READY rises) is the project's own row. Both are listed with their attempts
-in ``signoff/pending`` and ``doc/failures.rst``.
+The README holds the full table of the project's own rows. Two rows of the specification are
+open. ``gain_error`` misses at ss_cold (0.356% at 85 C, VDD 1.62 V, VBAT 5.0 V) and at ff_hot
+(0.284% at -40 C, 1.62 V, 5.0 V). ``model_agreement`` misses at ss_cold, where the model reads
+0.36% FS below the transistors at +25 mV. Both rest on the model's gain, which is taken from
+input and DAC charge summed outside the simulator by a rule other than its own. They are listed
+with their attempts in ``signoff/pending`` and ``doc/failures.rst``.
 
 .. figure:: model_spectrum.png
 
@@ -348,7 +359,7 @@ in ``signoff/pending`` and ``doc/failures.rst``.
 Power and area
 --------------
 
-The macro draws 0.496 mW at tt from both rails (0.834 mW at ff_hot), and less than 1 uA from
+The macro draws 0.494 mW at tt from both rails (0.811 mW at ff_hot), and less than 1 uA from
 VBAT while VDD is off. The drawn front end (sampler, its level shifters and both choppers)
 measures 90,712 um², about 368 by 245 um. The other blocks are not drawn, so the area of the
 whole macro is not known.

@@ -21,9 +21,9 @@ mismatch. The bitstream leaves on one pin, and the reading is the bitstream mean
 ## Results
 
 The transistor-level figures below are ngspice 45 simulations from the clean-clone CI run of
-2026-12-20 described under Run times (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF
-OPEN: every row that failed is on the pending list, and the measured misses are `gain_error`,
-`model_agreement` at ff_hot and `dac_exclusive_startup`). The front end (sampler, HA, HB and CHD level
+commit cbe5ef0 on 2026-12-21 described under Run times (`signoff run
+signoff/drum_gauge.toml`, verdict SIGNOFF OPEN: every row that failed is on the pending list,
+and the measured misses are `gain_error` and `model_agreement` at ss_cold). The front end (sampler, HA, HB and CHD level
 shifters, chop_in and chop_out) is drawn, and every bench whose deck holds it simulates its
 Magic extraction with coupling capacitance: `offset`, `modulator`, `linearity`, `input_cm`,
 `startup`, `ota1_loop`, `ota1_settling` and `dac_phases`. Those figures are marked extracted;
@@ -31,52 +31,59 @@ the other blocks in them, and every other bench, are schematic with junction are
 estimated wire loads of `circuit/wires.sp`. Figures marked model come from the real-number
 model (`model/drum_gauge_model.sv`) with parameters that `bench/model.py` takes from block
 simulations at the same corner, and figures marked logic from the decimator's own benches.
+A row over 6 samples takes the worst of the samples and the run without mismatch.
 The datasheet, `doc/datasheet.rst`, describes the macro for its user.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT | 150 uV | 15.5 uV | 13.9 uV | 17.2 uV | extracted, `offset` |
-| Offset shift, 0 V to VBAT, worst of 6 samples | 50 uV | 0.8 uV | 0.7 uV | 2.5 uV | extracted, `offset` |
-| Gain spread over common mode, no mismatch | 0.1% | 0.010% | 0.034% | 0.008% | extracted, `offset` (calibrate = 1) |
-| Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.091% | 0.091% | 0.055% | extracted, `modulator` |
-| Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.064% | | | extracted, `linearity` |
-| Model against transistors at +25 mV | 0.2% FS | 0.145% | 0.091% | 0.309% (open) | model and extracted, `modulator` |
-| Peak SNDR in 1 kHz, estimate | 80 dB | 87.0 dB | 88.6 dB | 85.7 dB | model, `model` |
-| Gain error after the 27 C trim, worst of 8 points | 0.25% | 0.241% | 1.79% (open) | 0.263% (open) | model, `model` |
-| Reading error at +-50 mV, codes 0 and 63, against the model's own gain | 0.5% FS | 0.052% | 0.050% | 0.068% | model, `model` |
+| Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT | 150 uV | 24.1 uV | 5.9 uV | 32.7 uV | extracted, `offset` |
+| Offset shift, 0 V to VBAT, worst of 6 samples | 50 uV | 3.0 uV | 2.8 uV | 0.6 uV | extracted, `offset` |
+| Gain spread over common mode, no mismatch | 0.1% | 0.009% | 0.044% | 0.013% | extracted, `offset` (calibrate = 1) |
+| Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.091% | 0.073% | 0.091% | extracted, `modulator` |
+| Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.036% | | | extracted, `linearity` |
+| Model against transistors at +25 mV | 0.2% FS | 0.182% | 0.363% (open) | 0.145% | model and extracted, `modulator` |
+| Peak SNDR in 1 kHz, estimate | 80 dB | 87.0 dB | 88.5 dB | 85.8 dB | model, `model` |
+| Gain error after the 27 C trim, worst of 8 points | 0.25% | 0.157% | 0.356% (open) | 0.284% (open) | model, `model` |
+| Reading error at +-50 mV, codes 0 and 63, against the model's own gain | 0.5% FS | 0.044% | 0.009% | 0.025% | model, `model` |
 | Cycles to recover from +-60 mV (no output clipping in the model) | 256 | 0 | 0 | 0 | model, `model` |
 | Decimator failed checks around the model | 0 | 0 | | | logic, `decimator` |
 | Decimator unknown outputs after reset | 0 | 0 | | | logic, `reset` |
 | Decimator setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 297.3 / 0.184 ns | | | logic, `flow` |
 | Decimator routing, DRC and antenna violations | 0 | 0 | | | logic, `flow` |
-| Power, VDD and VBAT | 1.1 mW | 0.496 mW | 0.309 mW | 0.834 mW | extracted, `modulator` |
+| Power, VDD and VBAT | 1.1 mW | 0.494 mW | 0.310 mW | 0.811 mW | extracted, `modulator` |
+| Whole modulator, cycles whose DAC charge disagrees with BS | 0 | 0 | 0 | 0 | extracted, `modulator` |
+| Whole modulator, BS after CLK rises | 50 ns | 2.8 ns | 6.2 ns | 2.0 ns | extracted, `modulator` |
 | ota1 phase margin, real load | 60 deg | 96.4 | 97.7 | 95.4 | extracted, `ota1_loop` |
 | ota1 CM-loop phase margin, real load | 60 deg | 74.1 | 75.9 | 72.4 | extracted, `ota1_loop` |
-| ota1 settling to 0.01% | 400 ns | 206 ns | 301 ns | 187 ns | extracted, `ota1_settling` |
+| ota1 settling to 0.01% | 400 ns | 240 ns | 271 ns | 193 ns | extracted, `ota1_settling` |
 | ota1 CMFB start-up | 5 us | 3.0 us | 4.0 us | 2.0 us | extracted, `startup` |
-| ota2 phase margin, real load | 60 deg | 90.1 | 90.1 | 90.1 | schematic, `ota2_loop` |
-| ota2 CM-loop phase margin, real load | 60 deg | 68.7 | 67.8 | 69.6 | schematic, `ota2_loop` |
-| ota2 CMFB start-up | 5 us | 3.0 us | 4.0 us | 2.0 us | extracted, `startup` |
-| Bias start-up, 1 us ramp | 5 us | 1.03 us | 1.24 us | 0.82 us | extracted, `startup` |
-| VBAT current with VDD at 0 V | 1 uA | 0.000 uA | 0.000 uA | 0.009 uA | extracted, `startup` |
-| Both DAC reference switches on, from the supply ramp | 0 ns | 0 | 0 | 0.14 ns (open) | extracted, `startup` |
+| ota2 phase margin, real load | 60 deg | 84.2 | 84.5 | 83.8 | schematic, `ota2_loop` |
+| ota2 CM-loop phase margin, real load | 60 deg | 68.6 | 67.7 | 69.6 | schematic, `ota2_loop` |
+| ota2 CMFB start-up | 5 us | 2.0 us | 4.0 us | 2.0 us | extracted, `startup` |
+| Bias start-up, 1 us ramp | 5 us | 1.04 us | 1.25 us | 0.75 us | extracted, `startup` |
+| VBAT current with VDD at 0 V | 1 uA | -0.002 uA | 0.000 uA | 0.008 uA | extracted, `startup` |
+| Both DAC reference switches on, from the supply ramp | 0 ns | 0 | 0 | 0 | extracted, `startup` |
 | Both DAC reference switches on, from the operating point | 0 ns | 0 | 0 | 0 | extracted, `dac_phases` |
 | Bias and READY after a 1 ms ramp, from VDD at 1.62 V | 5 us | 0 (settled) | 0 (settled) | 0 (settled) | schematic, `startup_slow` |
 | READY from the zero-current state | 5 us | 1.07 us | 1.02 us | 1.01 us | schematic, `startup_zero` |
 | Level shifter delay, every VDD and VBAT pair | 20 ns | 6.3 ns | 6.1 ns | 6.3 ns | schematic, `level_shifter` |
 | HV TG on-resistance at 1.5 V, VBAT 3.0 V | 2 kohm | 0.46 kohm | 0.50 kohm | 0.43 kohm | schematic, `tg_ron` |
 | Core-side plate stress | 1.98 V | 0.70 V | 0.81 V | 0.59 V | schematic, `sampler_stress` |
-| Gap after phase 1 less the shifter delay | 5 ns | 22.2 ns | 27.5 ns | 16.8 ns | schematic, `clock_gen` |
+| Gap after phase 1 less the shifter delay | 5 ns | 22.2 ns | 27.4 ns | 16.8 ns | schematic, `clock_gen` |
 | chop_out lag behind chop_in | 3 ns | 8.2 ns | 11.8 ns | 6.2 ns | schematic, `clock_gen` |
-| Gap after phase 2 | 10 ns | 21.4 ns | 30.1 ns | 17.0 ns | schematic, `clock_gen` |
-| Fs/2 toggle dead time | 1 ns | 2.6 ns | 3.3 ns | 1.9 ns | schematic, `clock_gen` |
+| Gap after phase 2 | 10 ns | 38.6 ns | 52.5 ns | 30.9 ns | schematic, `clock_gen` |
+| Fs/2 toggle dead time | 1 ns | 2.3 ns | 3.4 ns | 2.1 ns | schematic, `clock_gen` |
 | Chopper slips over 300 cycles, 6 samples | 0 | 0 | 0 | 0 | schematic, `chop_slip` |
 | Integrator switch on-resistance | 1 kohm | 0.40 kohm | 0.57 kohm (0.81 at 85 C) | 0.34 kohm | schematic, `switches` |
 | Thin right-plate switch overdrive | 0.15 V | 0.63 V | 0.39 V | 0.88 V | extracted, `input_cm` |
-| ota1 tail headroom | 0 V | 0.58 V | 0.35 V | 0.74 V | extracted, `input_cm` |
-| Comparator wrong decisions, 1 mV and more | 0 | 0 | 0 | 0 | schematic, `comparator` |
-| Comparator decided before P1 | 0 ns | 12.4 ns | 10.1 ns | 11.0 ns | schematic, `comparator` |
-| BS after CLK rises | 50 ns | 5.0 ns | 13.2 ns | 3.1 ns | schematic, `comparator` |
+| ota1 tail headroom | 0 V | 0.57 V | 0.35 V | 0.73 V | extracted, `input_cm` |
+| Comparator wrong bits, 1 uV or more past the trip point, 6 samples | 0 | 0 | 0 | 0 | schematic, `comparator` |
+| Comparator trip point after either bit, no mismatch | 1000 uV | 0.011 uV | 0.050 uV | 0.015 uV | schematic, `comparator` |
+| Comparator trip-point search bracket, 6 samples | 0.25 uV | 0.195 uV | 0.198 uV | 0.178 uV | schematic, `comparator` |
+| Comparator decision complete before P1 rises, 6 samples | 10 ns | 33.2 ns | 40.4 ns | 27.0 ns | schematic, `comparator` |
+| BS after CLK rises, comparator alone, 6 samples | 50 ns | 3.4 ns | 8.6 ns | 2.5 ns | schematic, `comparator` |
+| Comparator outputs disagreeing with its latch, 6 samples | 0 | 0 | 0 | 0 | schematic, `comparator` |
+| Gated NOR output, StrongARM held metastable | 0.1 V | 0.8 mV | 0.4 mV | 2.6 mV | schematic, `comparator_levels` |
 
 The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
 and ff_hot (1.98 V, 85 C, VBAT 5.0 V). Rows that are not met, and parts of the specification
@@ -100,7 +107,7 @@ machine:
 make layout  # draws the front end into build/layout/front_end.gds (every target below builds it first)
 make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 35 minutes)
 make test    # unit tests, then signoff run on every configuration in signoff/
-make crossed # each block's shortest bench at six crossed corners, outside CI (about 11 minutes on 2 cores)
+make crossed # each block's shortest bench at six crossed corners, outside CI (about 15 minutes on 2 cores)
 make model   # the real-number model alone from model/tt.params at +25 mV (seconds)
 make trim SHUNT_ERROR_PCT=3   # production trim on the model and decimator, word in build/trim/gain_word.txt
 make decimator   # the decimator's bench around the model and its reset test in Icarus (seconds)
@@ -126,7 +133,7 @@ everything that failed is on the pending list.
 | CLK | input | 1 MHz, 1.8 V logic | High is phase 1 |
 | VREFP, VREFN | input | 1.15 V and 0.65 V | Reference from the chip |
 | TRIM[5:0] | input | static, 1.8 V logic | Gain word, code 32 nominal, 0.19% a step |
-| BS | output | 1.8 V logic | Bitstream, changes within 50 ns after CLK rises; sample it on the falling edge |
+| BS | output | 1.8 V logic | Bitstream, changes within 50 ns after CLK rises (at most 8.6 ns in the comparator bench, 6.2 ns in the whole modulator); sample it on the falling edge |
 
 ## Blocks
 
@@ -148,34 +155,28 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-20 on 8 cores at commit ea5a1bb,
-took 40.9 minutes of wall time and 265.0 CPU minutes summed over processes (user 262.3, sys
-2.7): the whole of `make test`, with the extracted front end, the model, the decimator and its
-flow. That is over the 200 CPU minutes allowed on any machine and over the 30 minutes that CI
-aims at, and on a 2-core machine of the same kind it would take about 133 minutes.
-`signoff/pending` lists this as `run_time`, and the attempts are in `doc/failures.rst` (Run
-time over its budget). This machine is of the fast kind: the whole-modulator run at tt of
-release 61f31f0 took 8.1 CPU minutes here under load, against 7.1 on the machine where the
-budget is 100 CPU minutes, so the budget here is about 114. A second clean-clone run, at commit
-db56e0b with nothing else running on the machine, took 36.9 minutes and 233.2 CPU minutes with
-the same verdicts.
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-21 on 8 cores at commit cbe5ef0,
+took 71.2 minutes of wall time and 442.5 CPU minutes summed over processes (user 440.4, sys
+2.1): the whole of `make test`, with the extracted front end, the model, the decimator and its
+flow. In the same run the whole-modulator run at tt (`modulator`, +25 mV) took 44.7 CPU
+minutes. One other whole-modulator run (`make dac-agreement`, one ngspice thread) shared the
+machine for most of that time. That is over the 200 CPU minutes allowed on any machine and over
+the 30 minutes that CI aims at, and on a 2-core machine of the same kind it would take about
+220 minutes, over CI's limit of 120. `signoff/pending` lists this as `run_time`, and the
+attempts are in `doc/failures.rst` (Run time over its budget).
 
-Where the CPU minutes went: the model bench 91.1 (27 runs, each simulating its blocks at the
-point and, away from the corner's own point, again at the 27 C trim point, 86 to 568 CPU seconds
-a run) and the modulator bench's model part 9.6, both summed from the benches' own reports.
-The rest of the rise over the 123.0 CPU minutes of the run before the model, 41 CPU minutes, is
-the decimator's flow, the reruns of the two new planted faults, the new unit tests and every
-bench running slower under the heavier load (a model-bench run at tt took 86 CPU seconds in CI
-and 61 alone); it was not split further. In the run before the model the offset bench took
-about 40, the whole modulator 18, linearity 18, the chopper-slip bench 20 and the settling bench
-9. The charge runs of the model bench stall at the first clock edge at 85 C with VBAT 5.0 V
-(314 to 568 CPU seconds a run against about 150). The transistor figures in the table above
-are the same in this run as in the run before the model, and the model figures the same as in
-the `signoff sim` runs of each corner that first gave them.
+Where the CPU minutes went: the six whole-modulator runs (`modulator` at three corners and
+`linearity` at three inputs) 260.9, from the benches' own reports, against 37 in the release
+before. Their decks now run at `reltol=1e-5`, because at the default the solver flipped the
+comparator's latches (`doc/failures.rst`, Comparator latches flipped by the whole-modulator
+deck's tolerances), and each run took 32 to 36 CPU minutes in the `signoff sim` runs of each
+corner on the same day, against about 6 at the default. The model
+bench took 60.9 (27 runs, each simulating its blocks at the point and, away from the corner's
+own point, again at the 27 C trim point). The rest, about 121, is the offset, chopper-slip,
+comparator and settling benches, the decimator's flow, the planted faults and the unit tests,
+and was not split further.
 
-The whole-modulator run at tt takes about 6 CPU minutes alone with `trtol=20`, against the
-plan's 10 minutes, and a model-bench run at tt 61 CPU seconds alone. The circuit has 434
-MOSFETs.
+The circuit has 440 MOSFETs.
 
 ## Files
 
