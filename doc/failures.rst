@@ -555,3 +555,10 @@ integration in the charge deck, tried once, read the input-to-DAC ratio 0.5% low
 (13.233 against 13.296), took 35 in place of 22 CPU seconds a run and did not remove the stall
 at ff_hot, so it was not taken.
 
+
+With the whole-modulator decks at ``reltol=1e-5`` (see Comparator latches flipped by the
+whole-modulator deck's tolerances), ``.ci/run`` on a clean clone took 71.2 minutes and 442.5 CPU
+minutes on 8 cores (commit cbe5ef0, with one other whole-modulator run on the machine). The six
+whole-modulator runs took 260.9 of them, 41.4 to 47.5 CPU minutes each under that load, and the
+model bench 60.9. Every setting that kept the comparator's decisions in the 100-cycle study cost
+about as much as ``reltol=1e-5``, so the decks keep it and the run time stays open.
