@@ -94,7 +94,7 @@ Operating conditions
      -
    * - Battery supply VBAT
      - 3.0 to 5.0 V
-     - may rise before VDD
+     - up no later than VDD, with the shunt
    * - Temperature
      - -40 to 85 C
      -
@@ -111,17 +111,23 @@ Operating conditions
      - 10 ohm, 100 nF across the pins
      - as in every testbench
 
-VBAT may come up before VDD. With VDD at 0 V the macro draws less than 1 uA from VBAT, and
-the core-side plates of Cs stay below 1.98 V at any common mode.
+With VBAT up and VDD at 0 V the macro draws less than 1 uA from VBAT, and the core-side plates
+of Cs stay below 1.98 V at any common mode.
 
 Power-up and operation
 ----------------------
 
-VBAT and the shunt may be present before VDD. Once VDD is up, the bias block raises READY
+VBAT and the shunt must be up no later than VDD. Once VDD is up, the bias block raises READY
 within about 1 us, the clock generator starts the DAC phases, and the OTAs' common-mode loops
 settle within 5 us. Hold rst_n of the decimator low until then and discard its first two
 words. CLK must run at 1 MHz with a 50% duty cycle, and VREFP and VREFN must be present. The
 TRIM pins are read statically and may be changed between measurements.
+
+READY does not wait for VBAT. With VDD first and VBAT later, the OTAs are released before the
+shunt's common mode reaches the core through Cs, and the first-integrator OTA's common mode
+was seen to settle later than 5 us after VBAT. READY is not synchronised to CLK either. When it
+rises shortly before a CLK rising edge, both reference switches of a DAC capacitor can conduct
+together for a few nanoseconds, which joins VREFP to VREFN.
 
 The reading is the bitstream mean m times 75 mV at trim code 32. Each trim step scales the
 sampling capacitance by about 0.19%, so the reading at code c is m x 75 mV x Cs(32)/Cs(c),
@@ -235,13 +241,15 @@ do the model figures.
      - ss_cold
      - ff_hot
      - Source, bench
-   * - Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT
+   * - Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT, DACs idle,
+       integrator2 as fixed capacitors
      - 150 uV
      - 24.1 uV
      - 5.9 uV
      - 32.7 uV
      - extracted, ``offset``
-   * - Offset shift, 0 V to VBAT, worst of 6 samples
+   * - Offset shift, 0 V to VBAT, worst of 6 samples, DACs idle, integrator2 as fixed
+       capacitors
      - 50 uV
      - 3.0 uV
      - 2.8 uV
@@ -307,7 +315,7 @@ do the model figures.
      - 271 ns
      - 193 ns
      - extracted, ``ota1_settling``
-   * - ota1 and ota2 CMFB start-up from zero supply
+   * - ota1 and ota2 CMFB start-up from zero VDD, VBAT up first
      - 5 us
      - 3.0 us
      - 4.0 us
@@ -332,6 +340,9 @@ do the model figures.
      -
      - logic, ``reset``
 
+The offset in operation is the whole modulator's reading at 0 mV in the ``linearity`` run,
+about -27 uV (-0.055% FS) at tt with common mode VBAT/2 and no mismatch, as plotted below.
+
 The README holds the full table of the project's own rows. Two rows of the specification are
 open. ``gain_error`` misses at ss_cold (0.356% at 85 C, VDD 1.62 V, VBAT 5.0 V) and at ff_hot
 (0.284% at -40 C, 1.62 V, 5.0 V). ``model_agreement`` misses at ss_cold, where the model reads
@@ -352,7 +363,8 @@ with their attempts in ``signoff/pending`` and ``doc/failures.rst``.
 
 .. figure:: offset_common_mode.png
 
-   Offset against input common mode at each corner without mismatch, front end extracted
+   Offset against input common mode at each corner without mismatch, with the DACs idle and
+   integrator2's sampling capacitors as fixed capacitors on OUT1, front end extracted
    (``signoff sim`` of ``offset`` with ``--samples 0 --at calibrate=0``, plotted by
    ``doc/plot_offset.py``). The signed-off figures above are the worst of six mismatch samples.
 

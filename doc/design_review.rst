@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and reviewed a second
 time later for the cases R13 to R16. The first landed circuit was then read with its netlists and
 waveforms for the cases L1 to L8, and the release with the whole specification built for L11 and
-L13. Each block was run at the crossed corners (X1 to X3), and four faults were planted (F1 to
-F4). Each row names the failing case, how bad it is, the fix taken into the design, and the
-bench or run that now covers it. "Not built yet" marks a part that does not
-exist in this release; its row stands in ``signoff/pending``.
+L13. D1 records conditions that the documents stated beyond their benches. Each block was run
+at the crossed corners (X1 to X3), and four faults were planted (F1 to F4). Each row names the
+failing case, how bad it is, the fix taken into the design, and the bench or run that now
+covers it. "Not built yet" marks a part that does not exist in this release; its row stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +233,12 @@ exist in this release; its row stands in ``signoff/pending``.
        or D and DB lie within 50 mV. Four networks: phase 1 and phase 2 in reset, phase 1
        strobed, and the gap after phase 2 strobed, where the comparator now decides.
      - ``ota2_loop`` (rows ``ota2_phase_margin`` and ``ota2_cm_phase_margin``).
+   * - D1
+     - With VDD first, ota1's CMFB settles past 5 us. READY just before a CLK edge overlaps DAC
+       switches. The offset deck's fixed load understates the offset.
+     - Datasheet beyond its conditions
+     - Supply order stated, rows narrowed
+     - ``startup``, ``offset``, ``linearity``
    * - X1
      - At slow process and 85 C with VDD 1.62 V and VBAT 3.0 V, the integrators' g5v0d10v5
        switches reached 1.086 kohm against 1 kohm.

@@ -36,9 +36,9 @@ The datasheet, `doc/datasheet.rst`, describes the macro for its user.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT | 150 uV | 24.1 uV | 5.9 uV | 32.7 uV | extracted, `offset` |
-| Offset shift, 0 V to VBAT, worst of 6 samples | 50 uV | 3.0 uV | 2.8 uV | 0.6 uV | extracted, `offset` |
-| Gain spread over common mode, no mismatch | 0.1% | 0.009% | 0.044% | 0.013% | extracted, `offset` (calibrate = 1) |
+| Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT, DACs idle, integrator2 as fixed capacitors | 150 uV | 24.1 uV | 5.9 uV | 32.7 uV | extracted, `offset` |
+| Offset shift, 0 V to VBAT, worst of 6 samples, DACs idle, integrator2 as fixed capacitors | 50 uV | 3.0 uV | 2.8 uV | 0.6 uV | extracted, `offset` |
+| Gain spread over common mode, no mismatch, DACs idle, integrator2 as fixed capacitors | 0.1% | 0.009% | 0.044% | 0.013% | extracted, `offset` (calibrate = 1) |
 | Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.091% | 0.073% | 0.091% | extracted, `modulator` |
 | Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.036% | | | extracted, `linearity` |
 | Model against transistors at +25 mV | 0.2% FS | 0.182% | 0.363% (open) | 0.145% | model and extracted, `modulator` |
@@ -56,13 +56,13 @@ The datasheet, `doc/datasheet.rst`, describes the macro for its user.
 | ota1 phase margin, real load | 60 deg | 96.4 | 97.7 | 95.4 | extracted, `ota1_loop` |
 | ota1 CM-loop phase margin, real load | 60 deg | 74.1 | 75.9 | 72.4 | extracted, `ota1_loop` |
 | ota1 settling to 0.01% | 400 ns | 240 ns | 271 ns | 193 ns | extracted, `ota1_settling` |
-| ota1 CMFB start-up | 5 us | 3.0 us | 4.0 us | 2.0 us | extracted, `startup` |
+| ota1 CMFB start-up, VBAT up first | 5 us | 3.0 us | 4.0 us | 2.0 us | extracted, `startup` |
 | ota2 phase margin, real load | 60 deg | 84.2 | 84.5 | 83.8 | schematic, `ota2_loop` |
 | ota2 CM-loop phase margin, real load | 60 deg | 68.6 | 67.7 | 69.6 | schematic, `ota2_loop` |
-| ota2 CMFB start-up | 5 us | 2.0 us | 4.0 us | 2.0 us | extracted, `startup` |
+| ota2 CMFB start-up, VBAT up first | 5 us | 2.0 us | 4.0 us | 2.0 us | extracted, `startup` |
 | Bias start-up, 1 us ramp | 5 us | 1.04 us | 1.25 us | 0.75 us | extracted, `startup` |
 | VBAT current with VDD at 0 V | 1 uA | -0.002 uA | 0.000 uA | 0.008 uA | extracted, `startup` |
-| Both DAC reference switches on, from the supply ramp | 0 ns | 0 | 0 | 0 | extracted, `startup` |
+| Both DAC reference switches on, VBAT up first, CLK from 0.5 us after the start of a 1 us VDD ramp (fails when READY rises shortly before a CLK rising edge, see below) | 0 ns | 0 | 0 | 0 | extracted, `startup` |
 | Both DAC reference switches on, from the operating point | 0 ns | 0 | 0 | 0 | extracted, `dac_phases` |
 | Bias and READY after a 1 ms ramp, from VDD at 1.62 V | 5 us | 0 (settled) | 0 (settled) | 0 (settled) | schematic, `startup_slow` |
 | READY from the zero-current state | 5 us | 1.07 us | 1.02 us | 1.01 us | schematic, `startup_zero` |
@@ -84,6 +84,14 @@ The datasheet, `doc/datasheet.rst`, describes the macro for its user.
 | BS after CLK rises, comparator alone, 6 samples | 50 ns | 3.4 ns | 8.6 ns | 2.5 ns | schematic, `comparator` |
 | Comparator outputs disagreeing with its latch, 6 samples | 0 | 0 | 0 | 0 | schematic, `comparator` |
 | Gated NOR output, StrongARM held metastable | 0.1 V | 0.8 mV | 0.4 mV | 2.6 mV | schematic, `comparator_levels` |
+
+The start-up rows come from `startup`, which holds VBAT and the shunt up before VDD ramps from
+0 V in 1 us, and starts CLK 0.5 us after the start of the ramp. That is one alignment of READY
+against CLK, and READY is not synchronised to CLK. When READY rises shortly before a CLK rising
+edge, both reference switches of a DAC capacitor were seen on together for a few nanoseconds,
+so the row of both DAC reference switches from the supply ramp fails there. The datasheet asks
+for VBAT and the shunt to be up no later than VDD, because with VDD first the first-integrator
+OTA's common mode was seen to settle later than 5 us after VBAT.
 
 The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
 and ff_hot (1.98 V, 85 C, VBAT 5.0 V). Rows that are not met, and parts of the specification
