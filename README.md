@@ -21,12 +21,12 @@ mismatch. The bitstream leaves on one pin, and the reading is the bitstream mean
 ## Results
 
 The transistor-level figures below are ngspice 45 simulations from the clean-clone CI run of
-commit cbe5ef0 on 2026-12-21 described under Run times (`signoff run
-signoff/drum_gauge.toml`, verdict SIGNOFF OPEN: every row that failed is on the pending list,
-and the measured misses are `gain_error` and `model_agreement` at ss_cold). The front end (sampler, HA, HB and CHD level
-shifters, chop_in and chop_out) is drawn, and every bench whose deck holds it simulates its
-Magic extraction with coupling capacitance: `offset`, `modulator`, `linearity`, `input_cm`,
-`startup`, `ota1_loop`, `ota1_settling` and `dac_phases`. Those figures are marked extracted;
+commit cbe5ef0 on 2026-12-21 (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF OPEN:
+every row that failed is on the pending list, and the measured misses are `gain_error` and
+`model_agreement` at ss_cold). The front end (sampler, HA, HB and CHD level shifters, chop_in
+and chop_out) is drawn, and every bench whose deck holds it simulates its Magic extraction
+with coupling capacitance: `offset`, `modulator`, `linearity`, `input_cm`, `startup`,
+`ota1_loop`, `ota1_settling` and `dac_phases`. Those figures are marked extracted;
 the other blocks in them, and every other bench, are schematic with junction areas and the
 estimated wire loads of `circuit/wires.sp`. Figures marked model come from the real-number
 model (`model/drum_gauge_model.sv`) with parameters that `bench/model.py` takes from block
@@ -163,26 +163,29 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-21 on 8 cores at commit cbe5ef0,
-took 71.2 minutes of wall time and 442.5 CPU minutes summed over processes (user 440.4, sys
-2.1): the whole of `make test`, with the extracted front end, the model, the decimator and its
-flow. In the same run the whole-modulator run at tt (`modulator`, +25 mV) took 44.7 CPU
-minutes. One other whole-modulator run (`make dac-agreement`, one ngspice thread) shared the
-machine for most of that time. That is over the 200 CPU minutes allowed on any machine and over
-the 30 minutes that CI aims at, and on a 2-core machine of the same kind it would take about
-220 minutes, over CI's limit of 120. `signoff/pending` lists this as `run_time`, and the
-attempts are in `doc/failures.rst` (Run time over its budget).
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-21 on 8 cores at commit 5c2e2ed,
+took 122.2 minutes of wall time and 829.9 CPU minutes summed over processes (user 825.3, sys
+4.6): the whole of `make test`, with the extracted front end, the model, the decimator and its
+flow. Nothing else ran on the machine. In the same run the whole-modulator run at tt
+(`modulator`, +25 mV) took 76.8 CPU minutes, and the one at ff_hot took 106.2 minutes of wall
+time against its bench's time-out of 120. The same circuit and benches at commit cbe5ef0, on
+another 8-core machine with one other whole-modulator run beside it, took 442.5 CPU minutes and
+71.2 minutes, 44.7 CPU minutes of them in the tt modulator run. Both are over the 200 CPU
+minutes allowed on any machine and over the 30 minutes that CI aims at, and a 2-core machine as
+fast as the one of the 5c2e2ed run would take about 415 minutes, over CI's limit of 120. `signoff/pending`
+lists this as `run_time`, and the attempts are in `doc/failures.rst` (Run time over its
+budget).
 
-Where the CPU minutes went: the six whole-modulator runs (`modulator` at three corners and
-`linearity` at three inputs) 260.9, from the benches' own reports, against 37 in the release
-before. Their decks now run at `reltol=1e-5`, because at the default the solver flipped the
-comparator's latches (`doc/failures.rst`, Comparator latches flipped by the whole-modulator
-deck's tolerances), and each run took 32 to 36 CPU minutes in the `signoff sim` runs of each
-corner on the same day, against about 6 at the default. The model
-bench took 60.9 (27 runs, each simulating its blocks at the point and, away from the corner's
-own point, again at the 27 C trim point). The rest, about 121, is the offset, chopper-slip,
-comparator and settling benches, the decimator's flow, the planted faults and the unit tests,
-and was not split further.
+Where the CPU minutes went in the run at 5c2e2ed: the six whole-modulator runs 459.3, from the
+benches' own reports (`modulator` 76.8, 77.1 and 84.6 at tt, ss_cold and ff_hot, `linearity`
+72.7, 74.9 and 73.2 at -40, 0 and +40 mV), against 37 in the release before. Their decks run at
+`reltol=1e-5`, because at the default the solver flipped the comparator's latches
+(`doc/failures.rst`, Comparator latches flipped by the whole-modulator deck's tolerances). On
+the machine of the cbe5ef0 run each took 32 to 36 CPU minutes in `signoff sim`, against about 6
+at the default. The model bench took 118.4 (27 runs, each simulating its blocks at the point
+and, away from the corner's own point, again at the 27 C trim point). The rest, about 252, is
+the offset, chopper-slip, comparator and settling benches, the decimator's flow, the planted
+faults and the unit tests, and was not split further.
 
 The circuit has 440 MOSFETs.
 
