@@ -89,9 +89,8 @@ The start-up rows come from `startup`, which holds VBAT and the shunt up before 
 0 V in 1 us, and starts CLK 0.5 us after the start of the ramp. That is one alignment of READY
 against CLK, and READY is not synchronised to CLK. When READY rises shortly before a CLK rising
 edge, both reference switches of a DAC capacitor were seen on together for a few nanoseconds,
-so the row of both DAC reference switches from the supply ramp fails there. The datasheet asks
-for VBAT and the shunt to be up no later than VDD, because with VDD first the first-integrator
-OTA's common mode was seen to settle later than 5 us after VBAT.
+so the row of both DAC reference switches from the supply ramp fails there. The supply order
+that the start-up rows need is given in the datasheet's power-up section.
 
 The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
 and ff_hot (1.98 V, 85 C, VBAT 5.0 V). Rows that are not met, and parts of the specification
