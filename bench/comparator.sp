@@ -106,15 +106,25 @@ alter vin dc = input[0]
 let k = 1
 let finished = 0
 while finished = 0
+  * Keep the tight tolerances from the input change to 150 ns after CLK
+  * rises, over the strobe, the decision and P1 rising. The reset and CLK's
+  * fall run at reltol 1e-4, since nothing is decided or timed there.
   let stop_at = 0.2e-6 + k * 1e-6
+  let quiet_at = stop_at - 0.55e-6
   delete all
-  stop when time > $&stop_at
+  stop when time > $&quiet_at
   if k = 1
     run
     set run_plot = $curplot
   else
     resume
   end
+  setplot $work
+  option reltol=1e-4 vntol=1e-6
+  delete all
+  stop when time > $&stop_at
+  resume
+  option reltol=1e-6 vntol=1e-8
 
   * held bit, SP - SN of the last strobe
   setplot $run_plot

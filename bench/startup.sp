@@ -47,7 +47,7 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 * Tighten reltol so that the comparator's decisions are the circuit's. At the default 1e-3,
 * ota2's output common mode at ff_hot ended 13.9 mV above VCMO; at 1e-4 and 1e-5 it ends
 * 5.6 and 5.5 mV above.
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .tran 1n {t0 + 20u} 0 20n
 .control
 run
