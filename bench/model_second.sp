@@ -58,8 +58,9 @@ VOUT2N vo out2n 0
 RTEMP vdd 0 1meg
 
 * The ammeter currents are integrated afterwards, so the step is capped to keep every
-* switching edge in the record. Only the signs are used, so the default reltol serves.
-.options klu xmu=0.45 trtol=20
+* switching edge in the record. Only the signs are used, so the default reltol serves, and
+* device bypass skips the transistors whose terminals have not moved.
+.options klu xmu=0.45 trtol=20 bypass=1
 .save i(VA2P) i(VA2N) v(out1p) v(out1n)
 .tran 10n {cycles * 1u + 0.5u} 0 50n
 
