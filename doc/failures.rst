@@ -562,3 +562,31 @@ minutes on 8 cores (commit cbe5ef0, with one other whole-modulator run on the ma
 whole-modulator runs took 260.9 of them, 41.4 to 47.5 CPU minutes each under that load, and the
 model bench 60.9. Every setting that kept the comparator's decisions in the 100-cycle study cost
 about as much as ``reltol=1e-5``, so the decks keep it and the run time stays open.
+
+A second 100-cycle study at the same point (ss, -40 C, 1.98 V, 5.0 V, -40 mV) counted, for each
+setting, the decisions that went against a comparator input of more than 1 mV at the strobe's
+rise, and the changes of the held latch later than 8 ns after that rise. ``reltol=1e-5`` gave 0
+and 0 in 113,344 time points and 21.3 CPU minutes.
+
+- ``reltol=1e-4``: no wrong decision, but the held latch changed in 17 cycles, each as the strobe
+  began to fall. A 0.76 ns step across that edge put SP and SN at 0.80 and 0.97 V with the tail
+  still on, and the StrongARM left that point the other way.
+- ``reltol=1e-4`` with ``chgtol`` 1e-15 or 3e-16: 16 and 11 such changes. With ``chgtol=1e-16``
+  none, in 120,040 time points, which is no cheaper than ``reltol=1e-5``.
+- ``reltol=3e-4`` with ``chgtol=3e-16``: 30 changes. The default reltol with ``chgtol=1e-16``:
+  3 wrong decisions and 9 changes.
+- Gear integration at ``reltol=1e-4``: 7 changes in 68,256 time points. ``xmu=0.3`` at 1e-4: 30.
+- ``itl4=50`` at the default reltol gave the same waveforms as the default, so no step there is
+  cut for want of Newton convergence. The rejected steps come from the truncation error test.
+- Copies of ten comparator nodes onto 1 nF through unity-gain sources, so that the step control
+  sees their charge: 3 wrong decisions and 8 changes at the default reltol, 19 changes at 3e-4.
+- A 200 MHz sine onto 1 nF, scaled by STROBE, which holds the step near 0.5 ns while the
+  comparator is strobed, at ``reltol=1e-4``: no change at the strobe's fall, but the held latch
+  rang down to mid-rail and changed three times at one rise of P2, in 77,313 time points.
+- Device bypass at ``reltol=1e-5``: 0 and 0, and 22% less CPU over 20 cycles at tt. Its first
+  decision after the operating point differed, so the two runs part from the first cycle, and
+  only whole 280-cycle readings can show whether bypass moves the figures. It is not in the decks
+  until such runs are made.
+
+The whole-modulator decks keep ``reltol=1e-5``. ``make test`` now runs the unit tests and the
+front end's configuration beside the main one.

@@ -113,7 +113,7 @@ machine:
 ```
 make layout  # draws the front end into build/layout/front_end.gds (every target below builds it first)
 make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 35 minutes)
-make test    # unit tests, then signoff run on every configuration in signoff/
+make test    # unit tests and signoff run on every configuration in signoff/, side by side
 make crossed # each block's shortest bench at six crossed corners, outside CI (about 15 minutes on 2 cores)
 make model   # the real-number model alone from model/tt.params at +25 mV (seconds)
 make trim SHUNT_ERROR_PCT=3   # production trim on the model and decimator, word in build/trim/gain_word.txt
