@@ -3,7 +3,6 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
-SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNED))
 CORNER ?= tt
 
 .PHONY: sim unit test signoff bench lock clean decimator flow trim model model-params dac-agreement
@@ -31,16 +30,13 @@ bench: layout
 unit: layout
 	$(PYTHON) tests/run_unit.py
 
-signoff: $(SIGNOFF_RUNS)
+signoff: layout
+	@for config in $(SIGNED); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
-signoff-%: layout
-	@echo "signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml
-
-# Run the unit tests and every configuration side by side, since the last whole-modulator runs
-# leave cores idle, and print each one's output when it ends.
-test:
-	@$(MAKE) --no-print-directory -j $(words unit $(SIGNOFF_RUNS)) --output-sync=target unit $(SIGNOFF_RUNS)
+test: unit signoff
 
 lock:
 	signoff lock

@@ -140,13 +140,16 @@ def run_jobs(jobs, label):
             name, folder, argv = pending.pop(0)
             log = open(os.path.join(folder, f"{name}.log"), "w")
             child = subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            running[child.pid] = (name, log)
+            running[child.pid] = (name, log, child)
+        # Keep each Popen object until its child is reaped here. A dropped one is polled by the
+        # next Popen call, which can reap the child first and leave this wait with no child.
         pid, code, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        name, log = running.pop(pid)
+        name, log, child = running.pop(pid)
         log.close()
         status[name] = os.waitstatus_to_exitcode(code)
+        child.returncode = status[name]
         cpu += usage.ru_utime + usage.ru_stime
         print(f"{label}: {name} done ({len(status)} of {len(jobs)})", flush=True)
     return cpu, status

@@ -343,6 +343,10 @@ do the model figures.
 The offset in operation is the whole modulator's reading at 0 mV in the ``linearity`` run,
 about -27 uV (-0.055% FS) at tt with common mode VBAT/2 and no mismatch, as plotted below.
 
+The offset deck runs at ngspice's default tolerance, where its readings are not converged. At
+tt, mismatch sample 2, it reads -7.3 uV, and the same run reads +8.8 uV at reltol 1e-4 and
++9.2 uV at 1e-5, so the offset figures above can be about 15 uV off. This is listed as open.
+
 The README holds the full table of the project's own rows. Two rows of the specification are
 open. ``gain_error`` misses at ss_cold (0.356% at 85 C, VDD 1.62 V, VBAT 5.0 V) and at ff_hot
 (0.284% at -40 C, 1.62 V, 5.0 V). ``model_agreement`` misses at ss_cold, where the model reads

@@ -588,5 +588,23 @@ and 0 in 113,344 time points and 21.3 CPU minutes.
   only whole 280-cycle readings can show whether bypass moves the figures. It is not in the decks
   until such runs are made.
 
-The whole-modulator decks keep ``reltol=1e-5``. ``make test`` now runs the unit tests and the
-front end's configuration beside the main one.
+The whole-modulator decks keep ``reltol=1e-5``.
+
+``make test`` was then made to run the unit tests and both configurations side by side under one
+``make -j 3``. In the clean-clone run of that commit (868d377, 122.5 minutes and 795.7 CPU
+minutes, 455.1 of them in the six whole-modulator runs) the decimator's flow failed, because the
+job settings of the outer make reached the flow's own make, which then ran its steps out of
+order, and the model bench at tt stopped with no child to wait for. The second is a race in the
+model bench's job runner: a dropped ``Popen`` object is polled by the next ``Popen`` call, which
+can reap its child before the runner's own wait does. ``make test`` is sequential again, and the
+runner keeps each ``Popen`` object until it has reaped the child.
+
+The offset and chopper-slip decks were tried with ``itl4=20``, ``abstol=1e-10``, ``trtol`` 30 or
+40, ``xmu=0.3`` and a 100 ns step limit. None saved CPU time without moving a figure, and those
+runs showed that both decks' figures are not converged at the default reltol. At tt, mismatch
+sample 2, the offset deck read -7.32 uV, against +8.80 uV at ``reltol=1e-4`` with the default
+``trtol`` and +9.22 uV at 1e-5, and at ff_hot, sample 2, its gain read -1.908 against -1.998 at
+1e-4. ``reltol=1e-4`` with ``trtol=20`` read +10.07 uV for about 3.4 times the CPU time. The
+chopper-slip deck's toggle delay at tt read 4.852 ns against 5.076 ns at ``reltol=1e-4`` with the
+default ``trtol`` and without device bypass, with no slip in either. The offset's convergence
+is listed in ``signoff/pending`` as ``offset_convergence``.

@@ -92,6 +92,10 @@ edge, both reference switches of a DAC capacitor were seen on together for a few
 so the row of both DAC reference switches from the supply ramp fails there. The supply order
 that the start-up rows need is given in the datasheet's power-up section.
 
+The offset deck runs at ngspice's default reltol, where its figures are not converged. At tt,
+mismatch sample 2, it reads -7.3 uV where the same run reads +8.8 uV at reltol 1e-4, so the
+offset rows above can be about 15 uV off. `signoff/pending` lists this as `offset_convergence`.
+
 The sign-off corners are tt (1.8 V, 27 C, VBAT 3.7 V), ss_cold (1.62 V, -40 C, VBAT 3.0 V)
 and ff_hot (1.98 V, 85 C, VBAT 5.0 V). Rows that are not met, and parts of the specification
 that are not built, stand in `signoff/pending` with their figures and reasons. CI prints that
@@ -113,7 +117,7 @@ machine:
 ```
 make layout  # draws the front end into build/layout/front_end.gds (every target below builds it first)
 make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 35 minutes)
-make test    # unit tests and signoff run on every configuration in signoff/, side by side
+make test    # unit tests, then signoff run on every configuration in signoff/
 make crossed # each block's shortest bench at six crossed corners, outside CI (about 15 minutes on 2 cores)
 make model   # the real-number model alone from model/tt.params at +25 mV (seconds)
 make trim SHUNT_ERROR_PCT=3   # production trim on the model and decimator, word in build/trim/gain_word.txt
@@ -174,6 +178,14 @@ minutes allowed on any machine and over the 30 minutes that CI aims at, and a 2-
 fast as the one of the 5c2e2ed run would take about 415 minutes, over CI's limit of 120. `signoff/pending`
 lists this as `run_time`, and the attempts are in `doc/failures.rst` (Run time over its
 budget).
+
+A clean-clone run at commit 868d377 on 2026-12-22, on the same machine with the comparator
+bench's reset at reltol 1e-4 and the start-up deck on KLU, took 122.5 minutes and 795.7 CPU
+minutes, 455.1 of them in the six whole-modulator runs (`modulator` 76.5, 76.6 and 83.6 at tt,
+ss_cold and ff_hot, `linearity` 72.2, 74.3 and 72.8 at -40, 0 and +40 mV). That run was not
+signed off, because `make test` then ran its parts side by side and the decimator's flow and the
+model bench at tt failed under it (`doc/failures.rst`, Run time over its budget). Its
+whole-modulator readings equal those of the run at 5c2e2ed.
 
 Where the CPU minutes went in the run at 5c2e2ed: the six whole-modulator runs 459.3, from the
 benches' own reports (`modulator` 76.8, 77.1 and 84.6 at tt, ss_cold and ff_hot, `linearity`
