@@ -585,8 +585,11 @@ and 0 in 113,344 time points and 21.3 CPU minutes.
   rang down to mid-rail and changed three times at one rise of P2, in 77,313 time points.
 - Device bypass at ``reltol=1e-5``: 0 and 0, and 22% less CPU over 20 cycles at tt. Its first
   decision after the operating point differed, so the two runs part from the first cycle, and
-  only whole 280-cycle readings can show whether bypass moves the figures. It is not in the decks
-  until such runs are made.
+  only whole 280-cycle readings can show whether bypass moves the figures. One such run at tt
+  (``signoff sim`` of ``modulator``, 2026-12-22) read 24.9640 mV against 24.9546 mV without
+  bypass, 0.019% FS apart, with the model gap at 0.1999% against 0.1817%, in 49.2 CPU minutes.
+  Bypass is not in the decks, since one run cannot tell its error from the spread of the bit
+  pattern.
 
 The whole-modulator decks keep ``reltol=1e-5``.
 
