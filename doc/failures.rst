@@ -611,3 +611,13 @@ sample 2, the offset deck read -7.32 uV, against +8.80 uV at ``reltol=1e-4`` wit
 chopper-slip deck's toggle delay at tt read 4.852 ns against 5.076 ns at ``reltol=1e-4`` with the
 default ``trtol`` and without device bypass, with no slip in either. The offset's convergence
 is listed in ``signoff/pending`` as ``offset_convergence``.
+
+A split of each cycle's tolerances was tried on 2026-12-22 and is not in the decks: reltol 1e-5
+from 10 ns before each CLK rise to 70 ns after it, and 1e-4 over the rest of the cycle, set by
+stopping and resuming the transient. Over 100 cycles at ss, -40 C, 1.98 V, 5.0 V, -40 mV it gave
+no wrong decision, no change of the held latch and the same bits as ``reltol=1e-5``, in 72,445
+accepted time points against 113,344. In ``signoff sim`` of ``modulator`` (four runs on the
+machine at once) it read 24.955, 24.973 and 24.955 mV at tt, ss_cold and ff_hot (24.9546,
+24.964 and 24.955 mV at 1e-5), 0 disagreeing cycles at each, in 55.6, 56.0 and 60.4 CPU
+minutes. Those runs were not made beside the same load as the runs at 1e-5, so the CPU saving is
+not measured, and no whole clean-clone run has been made with it.
