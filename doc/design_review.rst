@@ -280,3 +280,40 @@ in ``signoff/pending``.
      - None, a planted fault.
      - ``tests/faults/comb_delay_slip.patch``, caught by row ``decimator_bench`` (255 failed
        checks).
+   * - L9
+     - The model's charge deck runs with xmu = 0.45, while bench/model.py sums the saved ammeter
+       current by the plain trapezoidal rule, so the input-to-DAC ratio reads below the simulator's
+       own charge.
+     - Gain and model figures
+     - Not built yet: the charge is not yet integrated inside the simulator.
+     - Stands in ``signoff/pending`` (``L9``), and is the cause given in rows ``gain_error`` and
+       ``model_agreement``.
+   * - L10
+     - The charge deck holds the summing nodes and OUT1 with ideal sources, and at ff_hot a run stalls
+       at the first clock edge.
+     - CPU budget, time-outs
+     - Not built yet: no series resistance in the holding sources.
+     - Stands in ``signoff/pending`` (``L10``).
+   * - L12
+     - No transistor figure is shown converged: the whole modulator moves with reltol, and the offset
+       deck's zero-input slope still changes through its window.
+     - Figures not the circuit's
+     - Whole-modulator decks at reltol 1e-5. The offset deck is not converged at the default reltol.
+     - Whole-modulator readings at 1e-5 (README); the offset part stands in ``signoff/pending``
+       (``offset_convergence``).
+   * - L14
+     - Under twice the usual load the model and modulator benches at ff_hot passed their time-outs.
+     - CI fails on a busy or smaller machine
+     - Not built yet: the whole-modulator runs still take most of their 120-minute time-out under
+       load.
+     - Stands in ``signoff/pending`` (``run_time``, ``L14``).
+   * - L15
+     - The model takes ota1's leak from its .ac gain, which differs from the closed loop's.
+     - Small, after L9
+     - Not built yet: no check of the leak at each corner.
+     - Stands in ``signoff/pending`` (``L15``).
+   * - L16
+     - Near full scale at ff_hot the second integrator leaves its range.
+     - Function near full scale
+     - Not built yet: no full-scale table at each corner is in the project.
+     - Stands in ``signoff/pending`` (``L16``).
