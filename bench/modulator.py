@@ -16,6 +16,12 @@ CYCLES = measure.START_CYCLES + measure.WINDOW
 PERIOD = 1e-6
 FIRST_RISE = 0.5e-6
 PROGRESS_CYCLES = 20
+# reltol around each CLK rise, where the comparator decides and its held latch moves, and over
+# the rest of the cycle
+TIGHT_RELTOL = 1e-5
+LOOSE_RELTOL = 1e-4
+TIGHT_BEFORE = 10e-9
+TIGHT_AFTER = 70e-9
 POLL_SECONDS = 2.0
 # ngspice's reference-value lines are left on, so that the log shows how far the run is.
 SPICEINIT = """set num_threads=1
@@ -62,12 +68,14 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 
 * damped trapezoidal rule, and trtol = 20 to let the step grow between edges, as in the offset
 * deck. Device bypass is not used: it ran a third faster but read 0.34 mV at zero input.
-* Tighten reltol to 1e-5 so that the comparator's decisions are the circuit's. At the default
-* 1e-3 the step control does not see the latch nodes, whose charge lies below chgtol, so steps of
-* 1 to 9 ns cross the strobe's and P1's edges and Newton lands the StrongARM or the held latch
-* in its other state. At ss, -40 C, 1.98 V, 5.0 V and -40 mV that gave 7 cycles whose DAC
-* disagreed with BS in 280, and none at 1e-5, for six times the CPU time.
-.options klu xmu=0.45 trtol=20 reltol=1e-5
+* The comparator decides in the 20 ns after CLK rises, and its held latch moves when P1 rises
+* about 45 ns after it. There reltol is 1e-5, so that the decisions are the circuit's: at the
+* default 1e-3 the step control does not see the latch nodes, whose charge lies below chgtol,
+* so steps of 1 to 9 ns cross the strobe's and P1's edges and Newton lands the StrongARM or the
+* held latch in its other state (7 cycles of 280 whose DAC disagreed with BS at ss, -40 C,
+* 1.98 V, 5.0 V and -40 mV). The .control block below sets reltol 1e-5 from 10 ns before each
+* CLK rise to 70 ns after it, and 1e-4 over the rest of the cycle, where the integrators settle.
+.options klu xmu=0.45 trtol=20 reltol=1e-4
 .save v(bs) v(clk) v(xdut.dph) v(xdut.dnh) i(VDD) i(VBAT) {probes}
 .tran 10n {stop} 0 50n
 
@@ -75,7 +83,28 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* reltol 1e-4 up to 10 ns before the first CLK rise, then at each rise, the last one after the
+* window too, 1e-5 from 10 ns before it to 70 ns after it and 1e-4 to 10 ns before the next;
+* the transient stops at the first step past each bound
+let cycle = 0
+let bound = {first_rise} - {tight_before}
+stop when time > $&bound
 run
+while cycle <= {cycles}
+  let bound = {first_rise} + cycle * {period} + {tight_after}
+  option reltol={tight_reltol}
+  delete all
+  stop when time > $&bound
+  resume
+  option reltol={loose_reltol}
+  delete all
+  if cycle < {cycles}
+    let bound = {first_rise} + (cycle + 1) * {period} - {tight_before}
+    stop when time > $&bound
+  end
+  resume
+  let cycle = cycle + 1
+end
 meas tran vdd_current avg i(VDD) from={window_start} to={window_stop}
 meas tran vbat_current avg i(VBAT) from={window_start} to={window_stop}
 echo "vdd_current_a = $&vdd_current"
@@ -151,7 +180,8 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
     deck = DECK.format(
         vin_mv=vin_mv, vcm=vcm, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
         root=ROOT, vdd=vdd, vbat=vbat, vshp=vcm + vin_mv * 5e-4, vshn=vcm - vin_mv * 5e-4,
-        first_rise=FIRST_RISE, trim=trim_lines(trim_code, vdd), probes=PROBES,
+        first_rise=FIRST_RISE, cycles=CYCLES, period=PERIOD, tight_before=TIGHT_BEFORE,
+        tight_after=TIGHT_AFTER, tight_reltol=TIGHT_RELTOL, loose_reltol=LOOSE_RELTOL, trim=trim_lines(trim_code, vdd), probes=PROBES,
         stop=FIRST_RISE + CYCLES * PERIOD + 0.1e-6,
         window_start=FIRST_RISE + measure.START_CYCLES * PERIOD,
         window_stop=FIRST_RISE + CYCLES * PERIOD, waves="waves.txt",

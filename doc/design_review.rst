@@ -217,8 +217,9 @@ in ``signoff/pending``.
        NOR latch can change only while it is high, and BS, D and DB all come from that latch.
        The gap after phase 2 grew to 31 to 52 ns, so P1 rises at least 25 ns after the latest
        decision. The latch-node capacitors went, and the gated NOR's threshold sits below the
-       StrongARM's metastable level. The whole-modulator decks run at reltol 1e-5, where the
-       solver no longer flips the latches (7 disagreeing cycles at 1e-3, none at 1e-5).
+       StrongARM's metastable level. The whole-modulator decks run at reltol 1e-5 around each
+       CLK rise, where the solver no longer flips the latches (7 disagreeing cycles at 1e-3,
+       none at 1e-5), and at 1e-4 over the rest of the cycle.
      - ``comparator`` at 1 uV from each sample's trip point and exactly at it, every corner,
        six samples (rows ``comparator_before_p1``, ``bs_delay``, ``comparator_agreement``,
        ``comparator_decisions`` and their ``_mismatch`` twins), ``comparator_levels`` (row
@@ -298,8 +299,9 @@ in ``signoff/pending``.
      - No transistor figure is shown converged: the whole modulator moves with reltol, and the offset
        deck's zero-input slope still changes through its window.
      - Figures not the circuit's
-     - Whole-modulator decks at reltol 1e-5. The offset deck is not converged at the default reltol.
-     - Whole-modulator readings at 1e-5 (README); the offset part stands in ``signoff/pending``
+     - Whole-modulator decks at reltol 1e-5 around each CLK rise and 1e-4 elsewhere. The offset
+       deck is not converged at the default reltol.
+     - Whole-modulator readings at 1e-5 and with the split (README); the offset part stands in ``signoff/pending``
        (``offset_convergence``).
    * - L14
      - Under twice the usual load the model and modulator benches at ff_hot passed their time-outs.

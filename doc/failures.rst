@@ -612,12 +612,16 @@ chopper-slip deck's toggle delay at tt read 4.852 ns against 5.076 ns at ``relto
 default ``trtol`` and without device bypass, with no slip in either. The offset's convergence
 is listed in ``signoff/pending`` as ``offset_convergence``.
 
-A split of each cycle's tolerances was tried on 2026-12-22 and is not in the decks: reltol 1e-5
-from 10 ns before each CLK rise to 70 ns after it, and 1e-4 over the rest of the cycle, set by
-stopping and resuming the transient. Over 100 cycles at ss, -40 C, 1.98 V, 5.0 V, -40 mV it gave
-no wrong decision, no change of the held latch and the same bits as ``reltol=1e-5``, in 72,445
-accepted time points against 113,344. In ``signoff sim`` of ``modulator`` (four runs on the
-machine at once) it read 24.955, 24.973 and 24.955 mV at tt, ss_cold and ff_hot (24.9546,
-24.964 and 24.955 mV at 1e-5), 0 disagreeing cycles at each, in 55.6, 56.0 and 60.4 CPU
-minutes. Those runs were not made beside the same load as the runs at 1e-5, so the CPU saving is
-not measured, and no whole clean-clone run has been made with it.
+A split of each cycle's tolerances was tried on 2026-12-22: reltol 1e-5 from 10 ns before each
+CLK rise to 70 ns after it, and 1e-4 over the rest of the cycle, set by stopping and resuming
+the transient. Over 100 cycles at ss, -40 C, 1.98 V, 5.0 V, -40 mV it gave no wrong decision,
+no change of the held latch and the same bits as ``reltol=1e-5``, in 72,445 accepted time
+points against 113,344. In ``signoff sim`` of ``modulator`` (four runs on the machine at once)
+it read 24.955, 24.973 and 24.955 mV at tt, ss_cold and ff_hot (24.9546, 24.964 and 24.955 mV
+at 1e-5), 0 disagreeing cycles at each. Run side by side under the same load on 2026-12-22
+(80 cycles, four runs at once), it took 6.31 CPU minutes against 9.03 at 1e-5 at the point
+above, with the same 80 bits, and 5.63 against 7.85 at tt and +25 mV, about 30% less. With
+1e-3 in place of 1e-4 over the rest of the cycle the run took 5.03 CPU minutes, but its bits
+parted from those at 1e-5 at the point above from cycle 50, so the integrators' settling is not
+converged there and that setting was not taken. The whole-modulator decks now use the split
+with 1e-4.
