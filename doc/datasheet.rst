@@ -257,13 +257,13 @@ do the model figures.
      - extracted, ``offset``
    * - Whole modulator at +25 mV, CM VBAT - 0.1 V, error
      - 1% FS
-     - 0.091%
      - 0.073%
+     - 0.055%
      - 0.091%
      - extracted, ``modulator``
    * - Nonlinearity at -40, 0, +40 mV, CM VBAT/2
      - 0.5% FS
-     - 0.036%
+     - 0.018%
      -
      -
      - extracted, ``linearity``
@@ -276,8 +276,8 @@ do the model figures.
    * - BS after CLK rises, whole modulator
      - 50 ns
      - 2.8 ns
-     - 6.2 ns
-     - 2.0 ns
+     - 6.0 ns
+     - 2.1 ns
      - extracted, ``modulator``
    * - Cycles whose DAC charge disagrees with BS
      - 0
@@ -287,8 +287,8 @@ do the model figures.
      - extracted, ``modulator``
    * - Model against transistors at +25 mV
      - 0.2% FS
-     - 0.182%
-     - 0.363% (open)
+     - 0.1999%
+     - 0.382% (open)
      - 0.145%
      - model and extracted, ``modulator``
    * - Peak SNDR in 1 kHz, estimate
@@ -350,7 +350,7 @@ tt, mismatch sample 2, it reads -7.3 uV, and the same run reads +8.8 uV at relto
 The README holds the full table of the project's own rows. Two rows of the specification are
 open. ``gain_error`` misses at ss_cold (0.356% at 85 C, VDD 1.62 V, VBAT 5.0 V) and at ff_hot
 (0.284% at -40 C, 1.62 V, 5.0 V). ``model_agreement`` misses at ss_cold, where the model reads
-0.36% FS below the transistors at +25 mV. Both rest on the model's gain, which is taken from
+0.38% FS below the transistors at +25 mV. Both rest on the model's gain, which is taken from
 input and DAC charge summed outside the simulator by a rule other than its own. They are listed
 with their attempts in ``signoff/pending`` and ``doc/failures.rst``.
 
@@ -362,8 +362,9 @@ with their attempts in ``signoff/pending`` and ``doc/failures.rst``.
 
 .. figure:: linearity_tt.png
 
-   Reading against input on transistors at tt, front end extracted (``signoff sim`` of
-   ``linearity`` and ``modulator`` at tt, plotted by ``doc/plot_linearity.py``).
+   Reading against input on transistors at tt, front end extracted (``linearity`` and
+   ``modulator`` at tt in the clean-clone CI run named in the README, plotted by
+   ``doc/plot_linearity.py``).
 
 .. figure:: offset_common_mode.png
 

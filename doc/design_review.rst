@@ -301,13 +301,14 @@ in ``signoff/pending``.
      - Figures not the circuit's
      - Whole-modulator decks at reltol 1e-5 around each CLK rise and 1e-4 elsewhere. The offset
        deck is not converged at the default reltol.
-     - Whole-modulator readings at 1e-5 and with the split (README); the offset part stands in ``signoff/pending``
+     - Whole-modulator gaps at 1e-5 and with the split (``model_agreement`` in
+       ``signoff/pending``); the offset part stands in ``signoff/pending``
        (``offset_convergence``).
    * - L14
      - Under twice the usual load the model and modulator benches at ff_hot passed their time-outs.
      - CI fails on a busy or smaller machine
-     - Not built yet: the whole-modulator runs still take most of their 120-minute time-out under
-       load.
+     - Not built yet: the whole-modulator runs took up to 32 of their 120 minutes in the
+       clean-clone run at 1e1933c, but a machine half as fast would take about 64.
      - Stands in ``signoff/pending`` (``run_time``, ``L14``).
    * - L15
      - The model takes ota1's leak from its .ac gain, which differs from the closed loop's.

@@ -87,7 +87,7 @@ def plot(points, modulator, nonlinearity, corner, png):
     upper.grid(True, linewidth=0.4)
     upper.legend(loc="upper left", fontsize=7)
     upper.set_title(f"Whole modulator at {corner}, code 32, front end extracted, other blocks schematic\n"
-                    f"signoff sim signoff/drum_gauge.toml linearity and modulator --corner {corner}",
+                    f"linearity and modulator benches at {corner}",
                     fontsize=7)
 
     # Draw the error in per cent of full scale

@@ -21,7 +21,7 @@ mismatch. The bitstream leaves on one pin, and the reading is the bitstream mean
 ## Results
 
 The transistor-level figures below are ngspice 45 simulations from the clean-clone CI run of
-commit cbe5ef0 on 2026-12-21 (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF OPEN:
+commit 1e1933c on 2026-12-22 (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF OPEN:
 every row that failed is on the pending list, and the measured misses are `gain_error` and
 `model_agreement` at ss_cold). The front end (sampler, HA, HB and CHD level shifters, chop_in
 and chop_out) is drawn, and every bench whose deck holds it simulates its Magic extraction
@@ -39,9 +39,9 @@ The datasheet, `doc/datasheet.rst`, describes the macro for its user.
 | Offset before trim, worst of 6 mismatch samples, CM 0 V to VBAT, DACs idle, integrator2 as fixed capacitors | 150 uV | 24.1 uV | 5.9 uV | 32.7 uV | extracted, `offset` |
 | Offset shift, 0 V to VBAT, worst of 6 samples, DACs idle, integrator2 as fixed capacitors | 50 uV | 3.0 uV | 2.8 uV | 0.6 uV | extracted, `offset` |
 | Gain spread over common mode, no mismatch, DACs idle, integrator2 as fixed capacitors | 0.1% | 0.009% | 0.044% | 0.013% | extracted, `offset` (calibrate = 1) |
-| Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.091% | 0.073% | 0.091% | extracted, `modulator` |
-| Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.036% | | | extracted, `linearity` |
-| Model against transistors at +25 mV | 0.2% FS | 0.182% | 0.363% (open) | 0.145% | model and extracted, `modulator` |
+| Whole modulator at +25 mV, CM VBAT - 0.1 V, error | 1% FS | 0.073% | 0.055% | 0.091% | extracted, `modulator` |
+| Linearity at -40, 0, +40 mV, CM VBAT/2 | 0.5% FS | 0.018% | | | extracted, `linearity` |
+| Model against transistors at +25 mV | 0.2% FS | 0.1999% | 0.382% (open) | 0.145% | model and extracted, `modulator` |
 | Peak SNDR in 1 kHz, estimate | 80 dB | 87.0 dB | 88.5 dB | 85.8 dB | model, `model` |
 | Gain error after the 27 C trim, worst of 8 points | 0.25% | 0.157% | 0.356% (open) | 0.284% (open) | model, `model` |
 | Reading error at +-50 mV, codes 0 and 63, against the model's own gain | 0.5% FS | 0.044% | 0.009% | 0.025% | model, `model` |
@@ -52,7 +52,7 @@ The datasheet, `doc/datasheet.rst`, describes the macro for its user.
 | Decimator routing, DRC and antenna violations | 0 | 0 | | | logic, `flow` |
 | Power, VDD and VBAT | 1.1 mW | 0.494 mW | 0.310 mW | 0.811 mW | extracted, `modulator` |
 | Whole modulator, cycles whose DAC charge disagrees with BS | 0 | 0 | 0 | 0 | extracted, `modulator` |
-| Whole modulator, BS after CLK rises | 50 ns | 2.8 ns | 6.2 ns | 2.0 ns | extracted, `modulator` |
+| Whole modulator, BS after CLK rises | 50 ns | 2.8 ns | 6.0 ns | 2.1 ns | extracted, `modulator` |
 | ota1 phase margin, real load | 60 deg | 96.4 | 97.7 | 95.4 | extracted, `ota1_loop` |
 | ota1 CM-loop phase margin, real load | 60 deg | 74.1 | 75.9 | 72.4 | extracted, `ota1_loop` |
 | ota1 settling to 0.01% | 400 ns | 240 ns | 271 ns | 193 ns | extracted, `ota1_settling` |
@@ -116,7 +116,7 @@ machine:
 
 ```
 make layout  # draws the front end into build/layout/front_end.gds (every target below builds it first)
-make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 35 minutes)
+make sim     # the whole modulator at tt, +25 mV at common mode VBAT - 0.1 V, prints the reading (about 20 minutes)
 make test    # unit tests, then signoff run on every configuration in signoff/
 make crossed # each block's shortest bench at six crossed corners, outside CI (about 15 minutes on 2 cores)
 make model   # the real-number model alone from model/tt.params at +25 mV (seconds)
@@ -144,7 +144,7 @@ everything that failed is on the pending list.
 | CLK | input | 1 MHz, 1.8 V logic | High is phase 1 |
 | VREFP, VREFN | input | 1.15 V and 0.65 V | Reference from the chip |
 | TRIM[5:0] | input | static, 1.8 V logic | Gain word, code 32 nominal, 0.19% a step |
-| BS | output | 1.8 V logic | Bitstream, changes within 50 ns after CLK rises (at most 8.6 ns in the comparator bench, 6.2 ns in the whole modulator); sample it on the falling edge |
+| BS | output | 1.8 V logic | Bitstream, changes within 50 ns after CLK rises (at most 8.6 ns in the comparator bench, 6.0 ns in the whole modulator); sample it on the falling edge |
 
 ## Blocks
 
@@ -166,37 +166,32 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-21 on 8 cores at commit 5c2e2ed,
-took 122.2 minutes of wall time and 829.9 CPU minutes summed over processes (user 825.3, sys
-4.6): the whole of `make test`, with the extracted front end, the model, the decimator and its
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-22 on 8 cores at commit 1e1933c,
+took 39.8 minutes of wall time and 271.3 CPU minutes summed over processes (user 268.8, sys
+2.5): the whole of `make test`, with the extracted front end, the model, the decimator and its
 flow. Nothing else ran on the machine. In the same run the whole-modulator run at tt
-(`modulator`, +25 mV) took 76.8 CPU minutes, and the one at ff_hot took 106.2 minutes of wall
-time against its bench's time-out of 120. The same circuit and benches at commit cbe5ef0, on
-another 8-core machine with one other whole-modulator run beside it, took 442.5 CPU minutes and
-71.2 minutes, 44.7 CPU minutes of them in the tt modulator run. Both are over the 200 CPU
-minutes allowed on any machine and over the 30 minutes that CI aims at, and a 2-core machine as
-fast as the one of the 5c2e2ed run would take about 415 minutes, over CI's limit of 120. `signoff/pending`
-lists this as `run_time`, and the attempts are in `doc/failures.rst` (Run time over its
-budget).
+(`modulator`, +25 mV) took 20.6 CPU minutes and 29.2 minutes of wall time, against its bench's
+time-out of 120. This is over the 200 CPU minutes allowed on any machine and over the 30
+minutes that CI aims at, and a 2-core machine as fast as this one would take about 136 minutes,
+over CI's limit of 120. `signoff/pending` lists this as `run_time`, and the attempts are in
+`doc/failures.rst` (Run time over its budget).
 
-A clean-clone run at commit 868d377 on 2026-12-22, on the same machine with the comparator
-bench's reset at reltol 1e-4 and the start-up deck on KLU, took 122.5 minutes and 795.7 CPU
-minutes, 455.1 of them in the six whole-modulator runs (`modulator` 76.5, 76.6 and 83.6 at tt,
-ss_cold and ff_hot, `linearity` 72.2, 74.3 and 72.8 at -40, 0 and +40 mV). That run was not
-signed off, because `make test` then ran its parts side by side and the decimator's flow and the
-model bench at tt failed under it (`doc/failures.rst`, Run time over its budget). Its
-whole-modulator readings equal those of the run at 5c2e2ed.
+Where the CPU minutes went in that run: the six whole-modulator runs 125.0, from the benches'
+own reports (`modulator` 20.6, 20.7 and 23.4 at tt, ss_cold and ff_hot, `linearity` 20.0, 20.4
+and 19.9 at -40, 0 and +40 mV). Their decks run at `reltol=1e-5` from 10 ns before each CLK rise
+to 70 ns after it, where the comparator decides and its held latch moves, and at 1e-4 over the
+rest of the cycle; at the default reltol the solver flipped the comparator's latches
+(`doc/failures.rst`, Comparator latches flipped by the whole-modulator deck's tolerances). Side
+by side under the same load that split took about 30% less CPU than 1e-5 throughout. The model
+bench took 48.6 (27 runs, each simulating its blocks at the point and, away from the corner's
+own point, again at the 27 C trim point). The rest, about 98, is the offset, chopper-slip,
+comparator and settling benches, the decimator's flow, the planted faults and the unit tests,
+and was not split further.
 
-Where the CPU minutes went in the run at 5c2e2ed: the six whole-modulator runs 459.3, from the
-benches' own reports (`modulator` 76.8, 77.1 and 84.6 at tt, ss_cold and ff_hot, `linearity`
-72.7, 74.9 and 73.2 at -40, 0 and +40 mV), against 37 in the release before. Their decks run at
-`reltol=1e-5`, because at the default the solver flipped the comparator's latches
-(`doc/failures.rst`, Comparator latches flipped by the whole-modulator deck's tolerances). On
-the machine of the cbe5ef0 run each took 32 to 36 CPU minutes in `signoff sim`, against about 6
-at the default. The model bench took 118.4 (27 runs, each simulating its blocks at the point
-and, away from the corner's own point, again at the 27 C trim point). The rest, about 252, is
-the offset, chopper-slip, comparator and settling benches, the decimator's flow, the planted
-faults and the unit tests, and was not split further.
+Machines of this kind differ in speed. With the decks at 1e-5 throughout, the clean-clone run
+at commit 5c2e2ed on 2026-12-21 took 829.9 CPU minutes and 122.2 minutes on another 8-core
+machine, 76.8 CPU minutes of them in the tt modulator run, and the one at cbe5ef0 442.5 CPU
+minutes and 71.2 minutes, 44.7 in the tt modulator run.
 
 The circuit has 440 MOSFETs.
 
