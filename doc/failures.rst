@@ -285,7 +285,7 @@ were resized (40 and 24 um). Both CMFB start-ups are then within 2.5 us at every
 (``startup`` bench at tt, ss_cold and ff_hot, schematic).
 
 Level shifters drawing current from VBAT with VDD off
-----------------------------------------------------
+-----------------------------------------------------
 
 The start-up deck first ramped VDD and VBAT together. Ramping VBAT 1 us before VDD, as a
 battery is there before the core supply, showed both DAC reference switches of a capacitor on
@@ -468,7 +468,7 @@ Comparator hysteresis after removing the latch-node capacitors
 
 Without the capacitors the trip point moved 0.42 mV toward the last decision. The stack node
 between the two series pull-ups of each gated NOR floated between strobes, at VDD on the side
-that had won and near |Vtp| on the other, and as SB fell that charge reached SPB and pulled the
+that had won and near \|Vtp\| on the other, and as SB fell that charge reached SPB and pulled the
 winner's StrongARM node down through the pull-up's gate-drain capacitance. A minimum pfet gated
 by STROBE now holds both nodes at VDD between strobes, and the trip point is within 0.05 uV of
 zero after either bit.
