@@ -16,12 +16,11 @@ CYCLES = measure.START_CYCLES + measure.WINDOW
 PERIOD = 1e-6
 FIRST_RISE = 0.5e-6
 PROGRESS_CYCLES = 20
-# reltol around each CLK rise, where the comparator decides and its held latch moves, and over
-# the rest of the cycle
+# reltol around each CLK rise, where the comparator is strobed, and over the rest of the cycle
 TIGHT_RELTOL = 1e-5
 LOOSE_RELTOL = 1e-4
 TIGHT_BEFORE = 10e-9
-TIGHT_AFTER = 70e-9
+TIGHT_AFTER = 30e-9
 POLL_SECONDS = 2.0
 # ngspice's reference-value lines are left on, so that the log shows how far the run is.
 SPICEINIT = """set num_threads=1
@@ -68,13 +67,14 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 
 * damped trapezoidal rule, and trtol = 20 to let the step grow between edges, as in the offset
 * deck. Device bypass is not used: it ran a third faster but read 0.34 mV at zero input.
-* The comparator decides in the 20 ns after CLK rises, and its held latch moves when P1 rises
-* about 45 ns after it. There reltol is 1e-5, so that the decisions are the circuit's: at the
-* default 1e-3 the step control does not see the latch nodes, whose charge lies below chgtol,
-* so steps of 1 to 9 ns cross the strobe's and P1's edges and Newton lands the StrongARM or the
-* held latch in its other state (7 cycles of 280 whose DAC disagreed with BS at ss, -40 C,
-* 1.98 V, 5.0 V and -40 mV). The .control block below sets reltol 1e-5 from 10 ns before each
-* CLK rise to 70 ns after it, and 1e-4 over the rest of the cycle, where the integrators settle.
+* The comparator's strobe ends within about 20 ns after CLK rises. There reltol is 1e-5, so
+* that the decisions are the circuit's: at the default 1e-3 the step control does not see the
+* latch nodes, whose charge lies below chgtol, so steps of 1 to 9 ns cross the strobe's and P1's
+* edges and Newton lands the StrongARM or the held latch in its other state (7 cycles of 280
+* whose DAC disagreed with BS at ss, -40 C, 1.98 V, 5.0 V and -40 mV), and at 1e-4 the held
+* latch still changed as the strobe fell. The .control block below sets reltol 1e-5 from 10 ns
+* before each CLK rise to 30 ns after it, and 1e-4 over the rest of the cycle, P1's edges among
+* it.
 .options klu xmu=0.45 trtol=20 reltol=1e-4
 .save v(bs) v(clk) v(xdut.dph) v(xdut.dnh) i(VDD) i(VBAT) {probes}
 .tran 10n {stop} 0 50n
@@ -84,7 +84,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * reltol 1e-4 up to 10 ns before the first CLK rise, then at each rise, the last one after the
-* window too, 1e-5 from 10 ns before it to 70 ns after it and 1e-4 to 10 ns before the next;
+* window too, 1e-5 from 10 ns before it to 30 ns after it and 1e-4 to 10 ns before the next;
 * the transient stops at the first step past each bound
 let cycle = 0
 let bound = {first_rise} - {tight_before}

@@ -625,3 +625,11 @@ above, with the same 80 bits, and 5.63 against 7.85 at tt and +25 mV, about 30% 
 parted from those at 1e-5 at the point above from cycle 50, so the integrators' settling is not
 converged there and that setting was not taken. The whole-modulator decks now use the split
 with 1e-4.
+
+The window at 1e-5 was then narrowed to end 30 ns after each CLK rise, so that P1's rise falls
+in the part at 1e-4; the study at 1e-4 throughout had seen the held latch change only as the
+strobe fell, which ends within about 20 ns of the rise. Over 80 cycles, side by side on
+2026-12-22, the narrowed window gave the same bits as the 70 ns window at ss, -40 C, 1.98 V,
+5.0 V, -40 mV (and as ``reltol=1e-5`` throughout) and at tt, ss_cold and ff_hot at +25 mV, with
+no disagreeing cycle, in about 10% less CPU (5.36 against 5.94 CPU minutes at ss_cold, 6.14
+against 6.75 at ff_hot). The decks now end the window there.
