@@ -307,8 +307,9 @@ in ``signoff/pending``.
    * - L14
      - Under twice the usual load the model and modulator benches at ff_hot passed their time-outs.
      - CI fails on a busy or smaller machine
-     - Not built yet: the whole-modulator runs took up to 32 of their 120 minutes in the
-       clean-clone run at 1e1933c, but a machine half as fast would take about 64.
+     - Not built yet: the whole-modulator runs took up to 26 of their 120 minutes in the
+       clean-clone run at da19a49, and would take about 69 on the machine of the run at 5c2e2ed,
+       about 2.6 times slower.
      - Stands in ``signoff/pending`` (``run_time``, ``L14``).
    * - L15
      - The model takes ota1's leak from its .ac gain, which differs from the closed loop's.

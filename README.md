@@ -21,7 +21,7 @@ mismatch. The bitstream leaves on one pin, and the reading is the bitstream mean
 ## Results
 
 The transistor-level figures below are ngspice 45 simulations from the clean-clone CI run of
-commit 1e1933c on 2026-12-22 (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF OPEN:
+commit da19a49 on 2026-12-22 (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF OPEN:
 every row that failed is on the pending list, and the measured misses are `gain_error` and
 `model_agreement` at ss_cold). The front end (sampler, HA, HB and CHD level shifters, chop_in
 and chop_out) is drawn, and every bench whose deck holds it simulates its Magic extraction
@@ -166,32 +166,33 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-22 on 8 cores at commit 1e1933c,
-took 39.8 minutes of wall time and 271.3 CPU minutes summed over processes (user 268.8, sys
-2.5): the whole of `make test`, with the extracted front end, the model, the decimator and its
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-22 on 8 cores at commit da19a49,
+took 34.0 minutes of wall time and 246.8 CPU minutes summed over processes (user 244.5, sys
+2.2): the whole of `make test`, with the extracted front end, the model, the decimator and its
 flow. Nothing else ran on the machine. In the same run the whole-modulator run at tt
-(`modulator`, +25 mV) took 20.6 CPU minutes and 29.2 minutes of wall time, against its bench's
+(`modulator`, +25 mV) took 17.8 CPU minutes and 25.2 minutes of wall time, against its bench's
 time-out of 120. This is over the 200 CPU minutes allowed on any machine and over the 30
-minutes that CI aims at, and a 2-core machine as fast as this one would take about 136 minutes,
+minutes that CI aims at, and a 2-core machine as fast as this one would take about 123 minutes,
 over CI's limit of 120. `signoff/pending` lists this as `run_time`, and the attempts are in
 `doc/failures.rst` (Run time over its budget).
 
-Where the CPU minutes went in that run: the six whole-modulator runs 125.0, from the benches'
-own reports (`modulator` 20.6, 20.7 and 23.4 at tt, ss_cold and ff_hot, `linearity` 20.0, 20.4
-and 19.9 at -40, 0 and +40 mV). Their decks run at `reltol=1e-5` from 10 ns before each CLK rise
-to 70 ns after it, where the comparator decides and its held latch moves, and at 1e-4 over the
-rest of the cycle; at the default reltol the solver flipped the comparator's latches
-(`doc/failures.rst`, Comparator latches flipped by the whole-modulator deck's tolerances). Side
-by side under the same load that split took about 30% less CPU than 1e-5 throughout. The model
-bench took 48.6 (27 runs, each simulating its blocks at the point and, away from the corner's
-own point, again at the 27 C trim point). The rest, about 98, is the offset, chopper-slip,
-comparator and settling benches, the decimator's flow, the planted faults and the unit tests,
-and was not split further.
+Where the CPU minutes went in that run: the six whole-modulator runs 105.9, from the benches'
+own reports (`modulator` 17.8, 18.1 and 19.6 at tt, ss_cold and ff_hot, `linearity` 16.7, 17.1
+and 16.6 at -40, 0 and +40 mV). Their decks run at `reltol=1e-5` from 10 ns before each CLK rise
+to 30 ns after it, where the comparator is strobed, and at 1e-4 over the rest of the cycle; at
+the default reltol the solver flipped the comparator's latches (`doc/failures.rst`, Comparator
+latches flipped by the whole-modulator deck's tolerances). Side by side under the same load, a
+window to 70 ns took about 30% less CPU than 1e-5 throughout, and the window to 30 ns about 10%
+less again, with the same bits. The model bench took 45.6 (27 runs, each simulating its blocks
+at the point and, away from the corner's own point, again at the 27 C trim point). The rest,
+about 95, is the offset, chopper-slip, comparator and settling benches, the decimator's flow,
+the planted faults and the unit tests, and was not split further.
 
 Machines of this kind differ in speed. With the decks at 1e-5 throughout, the clean-clone run
 at commit 5c2e2ed on 2026-12-21 took 829.9 CPU minutes and 122.2 minutes on another 8-core
-machine, 76.8 CPU minutes of them in the tt modulator run, and the one at cbe5ef0 442.5 CPU
-minutes and 71.2 minutes, 44.7 in the tt modulator run.
+machine, 76.8 CPU minutes of them in the tt modulator run, about 2.6 times what the same deck
+takes on the machine above; the one at cbe5ef0 took 442.5 CPU minutes and 71.2 minutes, 44.7 in
+the tt modulator run.
 
 The circuit has 440 MOSFETs.
 
