@@ -16,11 +16,12 @@ CYCLES = measure.START_CYCLES + measure.WINDOW
 PERIOD = 1e-6
 FIRST_RISE = 0.5e-6
 PROGRESS_CYCLES = 20
-# reltol around each CLK rise, where the comparator is strobed, and over the rest of the cycle
+# reltol in two windows of each cycle, where the comparator is strobed and where P2 rises, and
+# over the rest of the cycle; each window's start and end from CLK's rise
 TIGHT_RELTOL = 1e-5
 LOOSE_RELTOL = 1e-4
-TIGHT_BEFORE = 10e-9
-TIGHT_AFTER = 30e-9
+STROBE_WINDOW = (-10e-9, 30e-9)
+P2_WINDOW = (520e-9, 580e-9)
 POLL_SECONDS = 2.0
 # ngspice's reference-value lines are left on, so that the log shows how far the run is.
 SPICEINIT = """set num_threads=1
@@ -67,14 +68,15 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 
 * damped trapezoidal rule, and trtol = 20 to let the step grow between edges, as in the offset
 * deck. Device bypass is not used: it ran a third faster but read 0.34 mV at zero input.
-* The comparator's strobe ends within about 20 ns after CLK rises. There reltol is 1e-5, so
-* that the decisions are the circuit's: at the default 1e-3 the step control does not see the
-* latch nodes, whose charge lies below chgtol, so steps of 1 to 9 ns cross the strobe's and P1's
-* edges and Newton lands the StrongARM or the held latch in its other state (7 cycles of 280
-* whose DAC disagreed with BS at ss, -40 C, 1.98 V, 5.0 V and -40 mV), and at 1e-4 the held
-* latch still changed as the strobe fell. The .control block below sets reltol 1e-5 from 10 ns
-* before each CLK rise to 30 ns after it, and 1e-4 over the rest of the cycle, P1's edges among
-* it.
+* The comparator's strobe ends within about 20 ns after CLK rises, and P2 rises about 45 ns
+* after CLK falls. There reltol is 1e-5, so that the decisions are the circuit's: at the
+* default 1e-3 the step control does not see the latch nodes, whose charge lies below chgtol,
+* so steps of 1 to 9 ns cross the strobe's and P1's edges and Newton lands the StrongARM or the
+* held latch in its other state (7 cycles of 280 whose DAC disagreed with BS at ss, -40 C,
+* 1.98 V, 5.0 V and -40 mV). At 1e-4 the held latch still changed as the strobe fell, and, with
+* 1e-4 outside the strobe's window, in a step of 1.6 ns just before P2 rose (2 cycles of 280 at
+* that point). The .control block below sets reltol 1e-5 from 10 ns before each CLK rise to
+* 30 ns after it and from 20 to 80 ns after each CLK fall, and 1e-4 over the rest of the cycle.
 .options klu xmu=0.45 trtol=20 reltol=1e-4
 .save v(bs) v(clk) v(xdut.dph) v(xdut.dnh) i(VDD) i(VBAT) {probes}
 .tran 10n {stop} 0 50n
@@ -83,15 +85,16 @@ XDUT vshp vshn vbat vdd 0 clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 bs
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* reltol 1e-4 up to 10 ns before the first CLK rise, then at each rise, the last one after the
-* window too, 1e-5 from 10 ns before it to 30 ns after it and 1e-4 to 10 ns before the next;
-* the transient stops at the first step past each bound
+* reltol 1e-4 up to the first window, then in each cycle 1e-5 inside the two windows and 1e-4
+* outside them; the last CLK rise, after the judged cycles, has its strobe's window alone. The
+* transient stops at the first step past each bound.
 let cycle = 0
-let bound = {first_rise} - {tight_before}
+let bound = {first_rise} + {strobe_start}
 stop when time > $&bound
 run
 while cycle <= {cycles}
-  let bound = {first_rise} + cycle * {period} + {tight_after}
+  let rise = {first_rise} + cycle * {period}
+  let bound = rise + {strobe_end}
   option reltol={tight_reltol}
   delete all
   stop when time > $&bound
@@ -99,7 +102,17 @@ while cycle <= {cycles}
   option reltol={loose_reltol}
   delete all
   if cycle < {cycles}
-    let bound = {first_rise} + (cycle + 1) * {period} - {tight_before}
+    let bound = rise + {p2_start}
+    stop when time > $&bound
+    resume
+    let bound = rise + {p2_end}
+    option reltol={tight_reltol}
+    delete all
+    stop when time > $&bound
+    resume
+    let bound = rise + {period} + {strobe_start}
+    option reltol={loose_reltol}
+    delete all
     stop when time > $&bound
   end
   resume
@@ -180,8 +193,9 @@ def simulate(tag, vin_mv, vcm, trim_code=32, env=None):
     deck = DECK.format(
         vin_mv=vin_mv, vcm=vcm, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
         root=ROOT, vdd=vdd, vbat=vbat, vshp=vcm + vin_mv * 5e-4, vshn=vcm - vin_mv * 5e-4,
-        first_rise=FIRST_RISE, cycles=CYCLES, period=PERIOD, tight_before=TIGHT_BEFORE,
-        tight_after=TIGHT_AFTER, tight_reltol=TIGHT_RELTOL, loose_reltol=LOOSE_RELTOL,
+        first_rise=FIRST_RISE, cycles=CYCLES, period=PERIOD, strobe_start=STROBE_WINDOW[0],
+        strobe_end=STROBE_WINDOW[1], p2_start=P2_WINDOW[0], p2_end=P2_WINDOW[1],
+        tight_reltol=TIGHT_RELTOL, loose_reltol=LOOSE_RELTOL,
         trim=trim_lines(trim_code, vdd), probes=PROBES,
         stop=FIRST_RISE + CYCLES * PERIOD + 0.1e-6,
         window_start=FIRST_RISE + measure.START_CYCLES * PERIOD,

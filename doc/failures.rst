@@ -633,3 +633,11 @@ strobe fell, which ends within about 20 ns of the rise. Over 80 cycles, side by 
 5.0 V, -40 mV (and as ``reltol=1e-5`` throughout) and at tt, ss_cold and ff_hot at +25 mV, with
 no disagreeing cycle, in about 10% less CPU (5.36 against 5.94 CPU minutes at ss_cold, 6.14
 against 6.75 at ff_hot). The decks now end the window there.
+
+``make dac-agreement`` (ss, -40 C, 1.98 V, 5.0 V, -40 mV, 280 cycles) then gave 2 disagreeing
+cycles with that deck, 7 and 269, where BS changed 541 ns after CLK rose. The held NOR latch
+flipped in one step of 1.6 ns at the end of a run of 2 to 4 ns steps, about 5 ns before P2
+rose, with the strobe low and both StrongARM nodes at VDD: the same blindness of the step
+control at 1e-4, at another edge. The 80-cycle runs had not reached such a cycle at the points
+they ran. The decks now also run at 1e-5 from 20 to 80 ns after each CLK fall, around P2's rise;
+over the first 10 cycles at that point this removed the flip in cycle 7.
