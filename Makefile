@@ -12,7 +12,7 @@ sim: layout
 	signoff sim signoff/drum_gauge.toml modulator --corner tt
 
 # whole modulator at -40 mV where late comparator decisions were seen: slow process, -40 C,
-# VDD 1.98 V, VBAT 5.0 V, common mode VBAT - 0.1 V (about 20 CPU minutes, outside CI)
+# VDD 1.98 V, VBAT 5.0 V, common mode VBAT - 0.1 V (about 24 CPU minutes, outside CI)
 # Judge only the DAC and BS rows, since the bench's other rows are not set at this point.
 dac-agreement: layout
 	@DRUM_GAUGE_VIN_MV=-40 signoff sim signoff/drum_gauge.toml modulator --corner ss_cold \

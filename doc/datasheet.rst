@@ -277,7 +277,7 @@ do the model figures.
      - 50 ns
      - 2.8 ns
      - 6.0 ns
-     - 2.1 ns
+     - 2.0 ns
      - extracted, ``modulator``
    * - Cycles whose DAC charge disagrees with BS
      - 0

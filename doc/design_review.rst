@@ -218,8 +218,8 @@ in ``signoff/pending``.
        The gap after phase 2 grew to 31 to 52 ns, so P1 rises at least 25 ns after the latest
        decision. The latch-node capacitors went, and the gated NOR's threshold sits below the
        StrongARM's metastable level. The whole-modulator decks run at reltol 1e-5 around each
-       CLK rise, where the solver no longer flips the latches (7 disagreeing cycles at 1e-3,
-       none at 1e-5), and at 1e-4 over the rest of the cycle.
+       CLK rise and each P2 rise, where the solver no longer flips the latches (7 disagreeing
+       cycles at 1e-3, none at 1e-5), and at 1e-4 over the rest of the cycle.
      - ``comparator`` at 1 uV from each sample's trip point and exactly at it, every corner,
        six samples (rows ``comparator_before_p1``, ``bs_delay``, ``comparator_agreement``,
        ``comparator_decisions`` and their ``_mismatch`` twins), ``comparator_levels`` (row
@@ -299,7 +299,7 @@ in ``signoff/pending``.
      - No transistor figure is shown converged: the whole modulator moves with reltol, and the offset
        deck's zero-input slope still changes through its window.
      - Figures not the circuit's
-     - Whole-modulator decks at reltol 1e-5 around each CLK rise and 1e-4 elsewhere. The offset
+     - Whole-modulator decks at reltol 1e-5 around each CLK rise and P2's rise, 1e-4 elsewhere. The offset
        deck is not converged at the default reltol.
      - Whole-modulator gaps at 1e-5 and with the split (``model_agreement`` in
        ``signoff/pending``); the offset part stands in ``signoff/pending``
@@ -307,8 +307,8 @@ in ``signoff/pending``.
    * - L14
      - Under twice the usual load the model and modulator benches at ff_hot passed their time-outs.
      - CI fails on a busy or smaller machine
-     - Not built yet: the whole-modulator runs took up to 26 of their 120 minutes in the
-       clean-clone run at da19a49, and would take about 69 on the machine of the run at 5c2e2ed,
+     - Not built yet: the whole-modulator runs took up to 34 of their 120 minutes in the
+       clean-clone run at a41082e, and would take about 87 on the machine of the run at 5c2e2ed,
        about 2.6 times slower.
      - Stands in ``signoff/pending`` (``run_time``, ``L14``).
    * - L15

@@ -21,7 +21,7 @@ mismatch. The bitstream leaves on one pin, and the reading is the bitstream mean
 ## Results
 
 The transistor-level figures below are ngspice 45 simulations from the clean-clone CI run of
-commit da19a49 on 2026-12-22 (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF OPEN:
+commit a41082e on 2026-12-22 (`signoff run signoff/drum_gauge.toml`, verdict SIGNOFF OPEN:
 every row that failed is on the pending list, and the measured misses are `gain_error` and
 `model_agreement` at ss_cold). The front end (sampler, HA, HB and CHD level shifters, chop_in
 and chop_out) is drawn, and every bench whose deck holds it simulates its Magic extraction
@@ -52,7 +52,7 @@ The datasheet, `doc/datasheet.rst`, describes the macro for its user.
 | Decimator routing, DRC and antenna violations | 0 | 0 | | | logic, `flow` |
 | Power, VDD and VBAT | 1.1 mW | 0.494 mW | 0.310 mW | 0.811 mW | extracted, `modulator` |
 | Whole modulator, cycles whose DAC charge disagrees with BS | 0 | 0 | 0 | 0 | extracted, `modulator` |
-| Whole modulator, BS after CLK rises | 50 ns | 2.8 ns | 6.0 ns | 2.1 ns | extracted, `modulator` |
+| Whole modulator, BS after CLK rises | 50 ns | 2.8 ns | 6.0 ns | 2.0 ns | extracted, `modulator` |
 | ota1 phase margin, real load | 60 deg | 96.4 | 97.7 | 95.4 | extracted, `ota1_loop` |
 | ota1 CM-loop phase margin, real load | 60 deg | 74.1 | 75.9 | 72.4 | extracted, `ota1_loop` |
 | ota1 settling to 0.01% | 400 ns | 240 ns | 271 ns | 193 ns | extracted, `ota1_settling` |
@@ -166,27 +166,31 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-22 on 8 cores at commit da19a49,
-took 34.0 minutes of wall time and 246.8 CPU minutes summed over processes (user 244.5, sys
-2.2): the whole of `make test`, with the extracted front end, the model, the decimator and its
-flow. Nothing else ran on the machine. In the same run the whole-modulator run at tt
-(`modulator`, +25 mV) took 17.8 CPU minutes and 25.2 minutes of wall time, against its bench's
-time-out of 120. This is over the 200 CPU minutes allowed on any machine and over the 30
-minutes that CI aims at, and a 2-core machine as fast as this one would take about 123 minutes,
-over CI's limit of 120. `signoff/pending` lists this as `run_time`, and the attempts are in
-`doc/failures.rst` (Run time over its budget).
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-22 on 8 cores at commit a41082e,
+took 41.3 minutes of wall time and 271.4 CPU minutes summed over its processes (user 269.0, sys
+2.4): the whole of `make test`, with the extracted front end, the model, the decimator and its
+flow. `make dac-agreement` ran beside it for its first 35 minutes, on one core. In the same run
+the whole-modulator run at tt (`modulator`, +25 mV) took 21.3 CPU minutes and 32.8 minutes of
+wall time, against its bench's time-out of 120. At commit da19a49, with the same benches
+except the window around P2's rise, nothing else on the machine, the run took 34.0 minutes and
+246.8 CPU minutes, 17.8 of them in the tt modulator run. Both are over the 200 CPU minutes
+allowed on any machine and over the 30 minutes that CI aims at, and a 2-core machine as fast
+would take over 120 minutes, CI's limit. `signoff/pending` lists this as `run_time`, and the
+attempts are in `doc/failures.rst` (Run time over its budget).
 
-Where the CPU minutes went in that run: the six whole-modulator runs 105.9, from the benches'
-own reports (`modulator` 17.8, 18.1 and 19.6 at tt, ss_cold and ff_hot, `linearity` 16.7, 17.1
-and 16.6 at -40, 0 and +40 mV). Their decks run at `reltol=1e-5` from 10 ns before each CLK rise
-to 30 ns after it, where the comparator is strobed, and at 1e-4 over the rest of the cycle; at
-the default reltol the solver flipped the comparator's latches (`doc/failures.rst`, Comparator
-latches flipped by the whole-modulator deck's tolerances). Side by side under the same load, a
-window to 70 ns took about 30% less CPU than 1e-5 throughout, and the window to 30 ns about 10%
-less again, with the same bits. The model bench took 45.6 (27 runs, each simulating its blocks
-at the point and, away from the corner's own point, again at the 27 C trim point). The rest,
-about 95, is the offset, chopper-slip, comparator and settling benches, the decimator's flow,
-the planted faults and the unit tests, and was not split further.
+Where the CPU minutes went in the run at a41082e: the six whole-modulator runs 127.6, from the
+benches' own reports (`modulator` 21.3, 22.9 and 22.3 at tt, ss_cold and ff_hot, `linearity`
+20.5, 20.7 and 20.0 at -40, 0 and +40 mV). Their decks run at `reltol=1e-5` from 10 ns before
+each CLK rise to 30 ns after it, where the comparator is strobed, and from 20 to 80 ns after
+each CLK fall, where P2 rises, and at 1e-4 over the rest of the cycle; at the default reltol the
+solver flipped the comparator's latches (`doc/failures.rst`, Comparator latches flipped by the
+whole-modulator deck's tolerances). Side by side under the same load, 1e-5 around the strobe
+alone took about 30% less CPU than 1e-5 throughout over 80 cycles with the window to 70 ns,
+and about 10% less again with the window to 30 ns. The model bench took 47.2
+(27 runs, each simulating its blocks at the point and, away from the corner's own point, again
+at the 27 C trim point). The rest, about 97, is the offset, chopper-slip, comparator and
+settling benches, the decimator's flow, the planted faults and the unit tests, and was not
+split further.
 
 Machines of this kind differ in speed. With the decks at 1e-5 throughout, the clean-clone run
 at commit 5c2e2ed on 2026-12-21 took 829.9 CPU minutes and 122.2 minutes on another 8-core
