@@ -166,21 +166,21 @@ only instances.
 
 ## Run times
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-22 on 8 cores at commit a41082e,
-took 41.3 minutes of wall time and 271.4 CPU minutes summed over its processes (user 269.0, sys
-2.4): the whole of `make test`, with the extracted front end, the model, the decimator and its
-flow. `make dac-agreement` ran beside it for its first 35 minutes, on one core. In the same run
-the whole-modulator run at tt (`modulator`, +25 mV) took 21.3 CPU minutes and 32.8 minutes of
-wall time, against its bench's time-out of 120. At commit da19a49, with the same benches
-except the window around P2's rise, nothing else on the machine, the run took 34.0 minutes and
-246.8 CPU minutes, 17.8 of them in the tt modulator run. Both are over the 200 CPU minutes
-allowed on any machine and over the 30 minutes that CI aims at, and a 2-core machine as fast
-would take over 120 minutes, CI's limit. `signoff/pending` lists this as `run_time`, and the
-attempts are in `doc/failures.rst` (Run time over its budget).
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-22 on 8 cores at commit 89317c9,
+took 32.1 minutes of wall time and 232.4 CPU minutes summed over its processes (user 230.3, sys
+2.1): the whole of `make test`, with the extracted front end, the model, the decimator and its
+flow. Nothing else ran on the machine. In the same run the whole-modulator run at tt
+(`modulator`, +25 mV) took 17.5 CPU minutes and 24.3 minutes of wall time, against its bench's
+time-out of 120. Its circuit and benches are those of commit a41082e, whose run, with `make
+dac-agreement` beside it on one core for 35 minutes, took 41.3 minutes and 271.4 CPU minutes;
+that run gave the results above, and this one the same readings. Both are over the 200 CPU
+minutes allowed on any machine and over the 30 minutes that CI aims at, and a 2-core machine as
+fast would take about 116 minutes, close to CI's limit of 120. `signoff/pending` lists this as
+`run_time`, and the attempts are in `doc/failures.rst` (Run time over its budget).
 
-Where the CPU minutes went in the run at a41082e: the six whole-modulator runs 127.6, from the
-benches' own reports (`modulator` 21.3, 22.9 and 22.3 at tt, ss_cold and ff_hot, `linearity`
-20.5, 20.7 and 20.0 at -40, 0 and +40 mV). Their decks run at `reltol=1e-5` from 10 ns before
+Where the CPU minutes went in the run at 89317c9: the six whole-modulator runs 106.2, from the
+benches' own reports (`modulator` 17.5, 19.1 and 18.6 at tt, ss_cold and ff_hot, `linearity`
+17.1, 16.9 and 16.9 at -40, 0 and +40 mV). Their decks run at `reltol=1e-5` from 10 ns before
 each CLK rise to 30 ns after it, where the comparator is strobed, and from 20 to 80 ns after
 each CLK fall, where P2 rises, and at 1e-4 over the rest of the cycle; at the default reltol the
 solver flipped the comparator's latches (`doc/failures.rst`, Comparator latches flipped by the
