@@ -307,8 +307,8 @@ in ``signoff/pending``.
    * - L14
      - Under twice the usual load the model and modulator benches at ff_hot passed their time-outs.
      - CI fails on a busy or smaller machine
-     - Not built yet: the whole-modulator runs took up to 34 of their 120 minutes in the
-       clean-clone run at a41082e, and would take about 87 on the machine of the run at 5c2e2ed,
+     - Not built yet: the whole-modulator runs took up to 26 of their 120 minutes in the
+       clean-clone run at 89317c9, and would take about 67 on the machine of the run at 5c2e2ed,
        about 2.6 times slower.
      - Stands in ``signoff/pending`` (``run_time``, ``L14``).
    * - L15

@@ -186,9 +186,9 @@ each CLK fall, where P2 rises, and at 1e-4 over the rest of the cycle; at the de
 solver flipped the comparator's latches (`doc/failures.rst`, Comparator latches flipped by the
 whole-modulator deck's tolerances). Side by side under the same load, 1e-5 around the strobe
 alone took about 30% less CPU than 1e-5 throughout over 80 cycles with the window to 70 ns,
-and about 10% less again with the window to 30 ns. The model bench took 47.2
+and about 10% less again with the window to 30 ns. The model bench took 39.1
 (27 runs, each simulating its blocks at the point and, away from the corner's own point, again
-at the 27 C trim point). The rest, about 97, is the offset, chopper-slip, comparator and
+at the 27 C trim point). The rest, about 87, is the offset, chopper-slip, comparator and
 settling benches, the decimator's flow, the planted faults and the unit tests, and was not
 split further.
 
