@@ -638,10 +638,12 @@ against 6.75 at ff_hot). The decks now end the window there.
 cycles with that deck, 7 and 269, where BS changed 541 ns after CLK rose. The held NOR latch
 flipped in one step of 1.6 ns at the end of a run of 2 to 4 ns steps, about 5 ns before P2
 rose, with the strobe low and both StrongARM nodes at VDD: the same blindness of the step
-control at 1e-4, at another edge. The 80-cycle runs had not reached such a cycle at the points
-they ran. The decks now also run at 1e-5 from 20 to 80 ns after each CLK fall, around P2's rise;
+control at 1e-4, at another edge. The 80-cycle runs at that point had taken the tt header with
+ss transistors alone, so their resistors and capacitors were typical where ``make
+dac-agreement`` takes the ss_cold corner's high ones, and did not show the flip. The decks now also run at 1e-5 from 20 to 80 ns after each CLK fall, around P2's rise;
 over the first 10 cycles at that point this removed the flip in cycle 7. With it ``make
 dac-agreement`` gave 0 disagreeing cycles of 280 and read -40.0164 mV (-40.016 mV at 1e-5
 throughout), BS at most 2.66 ns after CLK rose, in 23.6 CPU minutes beside a clean-clone CI run.
-In that CI run (a41082e) the six whole-modulator runs took 127.6 CPU minutes, against 105.9 at
-the commit before with nothing beside it, and read the same at every corner.
+In that CI run (a41082e) the six whole-modulator runs took 127.6 CPU minutes, and in the next,
+with the same decks and nothing beside it (89317c9), 106.2, against 105.9 without the window
+around P2's rise (da19a49); all three read the same at every corner.
